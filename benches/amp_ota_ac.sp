@@ -1,0 +1,92 @@
+* amp_ota loop gain in both amplifier phases
+.param cs=34p cfb=1.4p cload1=2.4p cload2=2.8p lbig=1e9 cbig=1
+vdd vdda 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vdd/2}
+
+* feed each OTA its own bias current
+ib1 vdda ib1 1u
+ib2 vdda ib2 1u
+
+* hold the CMFB in its sensing phase
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+
+* phase 1: holding cap C3 closes the loop, integrator Cs1 plus routing loads the output
+x1 vdda vss ib1 vcm inp1 inn1 outp1 outn1 p1 p1b p2 p2b amp_ota
+cs1p sump1 0 {cs}
+cs1n sumn1 0 {cs}
+cf1p outn1 sump1 {cfb}
+cf1n outp1 sumn1 {cfb}
+cl1p outp1 0 {cload1}
+cl1n outn1 0 {cload1}
+
+* phase 2: Cf closes the loop, Cs1 and C3 load the output
+x2 vdda vss ib2 vcm inp2 inn2 outp2 outn2 p1 p1b p2 p2b amp_ota
+cs2p sump2 0 {cs}
+cs2n sumn2 0 {cs}
+cf2p outn2 sump2 {cfb}
+cf2n outp2 sumn2 {cfb}
+cl2p outp2 0 {cload2}
+cl2n outn2 0 {cload2}
+
+* break each loop at the OTA inputs
+* A large L closes the loop at DC only and a large C injects the test signal.
+lf1p outn1 sump1 {lbig}
+lf1n outp1 sumn1 {lbig}
+lb1p sump1 inp1 {lbig}
+lb1n sumn1 inn1 {lbig}
+ci1p tp inp1 {cbig}
+ci1n tn inn1 {cbig}
+lf2p outn2 sump2 {lbig}
+lf2n outp2 sumn2 {lbig}
+lb2p sump2 inp2 {lbig}
+lb2n sumn2 inn2 {lbig}
+ci2p tp inp2 {cbig}
+ci2n tn inn2 {cbig}
+vtp tp 0 dc 0 ac 0.5
+vtn tn 0 dc 0 ac 0.5 180
+
+* set the CMFB hold node to its switched-capacitor steady state
+* The sense node has only capacitors at DC; this fixture stores VCM minus the bias gate voltage on it.
+eh1 hold1 0 vol='v(ib1) + (v(outp1)+v(outn1))/2 - v(vcm)'
+rh1 hold1 x1.ctrl 1e10
+eh2 hold2 0 vol='v(ib2) + (v(outp2)+v(outn2))/2 - v(vcm)'
+rh2 hold2 x2.ctrl 1e10
+
+* start from the intended state
+* Unity DC feedback also admits a latched state with all four nodes at ground.
+.nodeset v(outp1)=1.5 v(outn1)=1.5 v(inp1)=1.5 v(inn1)=1.5 v(sump1)=1.5 v(sumn1)=1.5
+.nodeset v(outp2)=1.5 v(outn2)=1.5 v(inp2)=1.5 v(inn2)=1.5 v(sump2)=1.5 v(sumn2)=1.5
+
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd)*1e6/2
+echo "idd_per_ota_ua = $&idd_ua"
+ac dec 40 1 1e9
+let t1 = -(v(sump1)-v(sumn1))/(v(inp1)-v(inn1))
+let t2 = -(v(sump2)-v(sumn2))/(v(inp2)-v(inn2))
+let a1 = (v(outp1)-v(outn1))/(v(inp1)-v(inn1))
+let t1db = db(t1)
+let t2db = db(t2)
+let a1db = db(a1)
+let t1ph = 180*cph(t1)/pi
+let t2ph = 180*cph(t2)/pi
+meas ac dc_gain_db find a1db at=1
+meas ac ugf1 when t1db=0 fall=1
+meas ac ugf2 when t2db=0 fall=1
+meas ac ph1 find t1ph when t1db=0 fall=1
+meas ac ph2 find t2ph when t2db=0 fall=1
+meas ac gbw when a1db=0 fall=1
+let pm_phase1_deg = 180 + ph1
+let pm_phase2_deg = 180 + ph2
+let pm_deg = min(pm_phase1_deg, pm_phase2_deg)
+let ugf_phase1_mhz = ugf1/1e6
+let ugf_phase2_mhz = ugf2/1e6
+let gbw_mhz = gbw/1e6
+print pm_deg pm_phase1_deg pm_phase2_deg ugf_phase1_mhz ugf_phase2_mhz dc_gain_db gbw_mhz
+.endc
+.end
