@@ -12,3 +12,10 @@ int_ota
 -------
 
 - The operating point of the ac bench failed with every node at NaN. The CMFB node and the integrator inputs have no DC path with P1 held. The bench gives them 1 GOhm paths and a CMFB servo, with nodesets.
+
+amp_ota
+-------
+
+- The first operating point of the ac bench had every node at 0 V with the tail off. The unity DC feedback of the fixture also allows an all-ground state. The bench sets nodesets of 1.5 V on the outputs, inputs and summing nodes.
+- The CMFB control node settled at 1.0 V and the outputs collapsed. A 1e15 Ohm fixture resistor was weaker than the solver's minimum conductance. The fixture uses 1e10 Ohm, which puts its corner at about 27 Hz.
+- The OTA GBW was 0.70 MHz against 1.5 MHz. The 8/2 um input pair was not deep enough in weak inversion. The pair is 20/1 um and the Miller capacitor went from 3 pF to 1.35 pF, for 1.41 MHz.

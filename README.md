@@ -14,12 +14,13 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is not complete yet. Only these leaf cells exist: `bias_gen`, `int_ota` and a first cut of `amp_ota`. Each figure below is from `signoff run signoff/todzero.toml` on the schematic (xschem netlist with estimated wire loads). Every other row of the specification is open and listed in `signoff/pending`.
+The channel is not complete yet. Only these leaf cells exist: `bias_gen`, `int_ota` and `amp_ota`. Each figure below is from `signoff run signoff/todzero.toml` on the schematic (xschem netlist with estimated wire loads). Every other row of the specification is open and listed in `signoff/pending`.
 
 | row | limit | figure | corner | bench |
 |---|---|---|---|---|
 | int_ota_gain | at least 66 dB | 84.0 dB | ss_cold | int_ota_ac |
 | int_ota_pm | at least 55 deg | 90.0 deg (worst 89.96 at tt) | all three | int_ota_ac |
+| amp_ota_pm | at least 55 deg | 80.3 deg, worse of the two phase configurations | ss_cold | amp_ota_ac |
 | bias_startup | at most 100 us | 1.68 us | ss_cold | bias_start |
 | powerdown_current (stretch) | at most 50 nA | 2.0 nA, bias_gen alone | ff_hot | powerdown |
 
@@ -44,4 +45,4 @@ You need the IHP SG13G2 kit in `$PDK_ROOT`, xschem, ngspice 45, Tcl and the sign
 
 ## Bench CPU time
 
-Measured at tt in single runs: bias_start 6.5 s, powerdown 1.8 s, int_ota_ac 0.5 s.
+Measured at tt in single runs: bias_start 6.5 s, powerdown 1.8 s, int_ota_ac 0.5 s, amp_ota_ac 2 s.
