@@ -17,10 +17,10 @@ T {matches M6} 1040 -150 0 0 0.2 0.2 {}
 T {sink 3 uA, gate from CMFB} 840 50 0 0 0.2 0.2 {}
 T {matches M8} 1040 50 0 0 0.2 0.2 {}
 T {nulls RHP zero, above 1/gm of M6} 1230 -150 0 0 0.2 0.2 {}
-T {Miller cap sets GBW 1.5 MHz} 1230 50 0 0 0.2 0.2 {}
+T {Miller cap sets GBW 1.4 MHz} 1230 50 0 0 0.2 0.2 {}
 T {matches R3} 1430 -150 0 0 0.2 0.2 {}
 T {matches C1} 1430 50 0 0 0.2 0.2 {}
-T {holds CM error, 4x switched cap} 1630 -150 0 0 0.2 0.2 {}
+T {holds CM error, 2x switched cap} 1630 -150 0 0 0.2 0.2 {}
 T {matches C3} 1830 -150 0 0 0.2 0.2 {}
 T {switched cap refreshes CM level} 1630 250 0 0 0.2 0.2 {}
 T {matches C5} 1830 250 0 0 0.2 0.2 {}

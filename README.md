@@ -19,7 +19,7 @@ The channel is not complete yet. Only these leaf cells exist: `bias_gen`, `int_o
 | row | limit | figure | corner | bench |
 |---|---|---|---|---|
 | int_ota_gain | at least 66 dB | 84.0 dB | ss_cold | int_ota_ac |
-| int_ota_pm | at least 55 deg | 90.0 deg (worst 89.96 at tt) | all three | int_ota_ac |
+| int_ota_pm | at least 55 deg | 89.96 deg | tt | int_ota_ac |
 | amp_ota_pm | at least 55 deg | 80.3 deg, worse of the two phase configurations | ss_cold | amp_ota_ac |
 | bias_startup | at most 100 us | 1.68 us | ss_cold | bias_start |
 | powerdown_current (stretch) | at most 50 nA | 2.0 nA, bias_gen alone | ff_hot | powerdown |
