@@ -26,46 +26,58 @@ proc exact {text} {
     return [list [expr {$numerator * 10 ** (-$scale)}] 1]
 }
 
+# Decide as a comparator does, a tie counting as +1
 proc decide {value} {
     expr {$value >= 0 ? 1 : -1}
 }
 
 # Run one conversion in integer units of 1/scale of the reference
 #
-# Cycle 0 of each half resets integrator 1 while integrator 2 takes the
-# last V1 of the previous half; the first integrator-1 decision after a
-# reset and the first integrator-2 decision of a conversion are forced to
-# +1. Integrator 2 takes the last V1 of the conversion in one extra cycle.
+# Each half is a reset cycle, half - 2 integrations of integrator 1 and a
+# tail cycle in which integrator 2 alone takes the last V1. Integrator 2
+# is reset in the first reset cycle and holds in the second. The first
+# decision after each reset is forced to +1, for integrator 2 in the first
+# half only. Comparator 2's decision on the final V2 closes the sum.
 proc convert {input scale half} {
     set v1 0
     set v2 0
-    set d 0
-    set first2 1
-    foreach reversal {0 1} {
-        for {set cycle 0} {$cycle < $half} {incr cycle} {
-            set sample1 $v1
-            set d2 [expr {$first2 ? 1 : [decide $v2]}]
-            set first2 0
-            if {$cycle == 0} {
-                set v1 0
-            } else {
-                set d1 [expr {$cycle == 1 ? 1 : [decide $v1]}]
-                set v1 [expr {$v1 + $input - $d1 * $scale}]
-                incr d [expr {($half - $cycle) * $d1}]
-            }
-            set v2 [expr {$v2 + $sample1 - $d2 * $scale}]
-            incr d $d2
+    set total 0
+    set parts {}
+    foreach second {0 1} {
+        set part 0
+
+        # reset cycle
+        set v1 0
+        if {!$second} { set v2 0 }
+
+        # integrations
+        for {set cycle 2} {$cycle < $half} {incr cycle} {
+            set d1 [expr {$cycle == 2 ? 1 : [decide $v1]}]
+            set d2 [expr {$cycle == 2 && !$second ? 1 : [decide $v2]}]
+            set v2 [expr {$v2 + $v1 - $d2 * $scale}]
+            set v1 [expr {$v1 + $input - $d1 * $scale}]
+            incr part [expr {($half - $cycle) * $d1 + $d2}]
         }
+
+        # tail cycle
+        set d2 [decide $v2]
+        set v2 [expr {$v2 + $v1 - $d2 * $scale}]
+        incr part $d2
+        lappend parts $part
     }
+
+    # final strobe
     set d2 [decide $v2]
-    set v2 [expr {$v2 + $v1 - $d2 * $scale}]
-    incr d $d2
-    return [list $d $v2]
+    lset parts end [expr {[lindex $parts end] + $d2}]
+    set residue [expr {$v2 - $d2 * $scale}]
+    set total [expr {[lindex $parts 0] + [lindex $parts 1]}]
+    return [list $total $residue {*}$parts]
 }
 
 # Read the arguments
+set usage "usage: ideal_code.tcl -ratio R ?-half N? ?-gain 16|20|24? ?-cal 0|1?"
 set options [dict create -ratio "" -half 64 -gain 20 -cal 1]
-if {[llength $argv] % 2} { fail "usage: ideal_code.tcl -ratio R ?-half N? ?-gain 16|20|24? ?-cal 0|1?" }
+if {[llength $argv] % 2} { fail $usage }
 foreach {key value} $argv {
     if {![dict exists $options $key]} { fail "unknown option '$key'" }
     dict set options $key $value
@@ -74,31 +86,37 @@ if {[dict get $options -ratio] eq ""} { fail "missing -ratio" }
 set half [dict get $options -half]
 set gain [dict get $options -gain]
 set calibrate [dict get $options -cal]
-if {![string is integer -strict $half] || $half < 2} { fail "bad half length '$half'" }
+if {![string is integer -strict $half] || $half < 4} { fail "bad half length '$half'" }
 if {$gain ni {16 20 24}} { fail "bad gain '$gain'" }
 if {$calibrate ni {0 1}} { fail "bad calibration flag '$calibrate'" }
 lassign [exact [dict get $options -ratio]] numerator denominator
 
-# Scale the ratio by gain and the reference Vexc x 4/53
-set scale [expr {4 * $denominator}]
+# Scale the ratio by gain and the reference Vexc x Cref/53
+set reference [expr {$gain == 24 ? 5 : 4}]
+set scale [expr {$reference * $denominator}]
 set input [expr {$gain * 53 * $numerator}]
-set norm [expr {$half * ($half - 1)}]
+set norm [expr {($half - 2) * ($half - 1)}]
 
-lassign [convert $input $scale $half] d v2
+# Convert, and convert a shorted input for the calibration
+lassign [convert $input $scale $half] d residue first second
 set doff 0
 if {$calibrate} {
     lassign [convert 0 $scale $half] doff
 }
 
-# Form the code, K = (4/53) / (G x M x 1 LSB), 1 LSB = 5e-3 / 4096
-set k [expr {(4.0 / 53.0) / ($gain * $norm * 5e-3 / 4096.0)}]
-set raw [expr {2048 + round($k * ($d - $doff))}]
-set code [expr {min(max($raw, 0), 4095)}]
-set over [expr {$raw != $code}]
+# Form the code, K = (Cref/53) / (G x M x 1 LSB), 1 LSB = 5e-3 / 4096
+set k [expr {($reference / 53.0) / ($gain * $norm * 5e-3 / 4096.0)}]
+set unclamped [expr {2048 + round($k * ($d - $doff))}]
+set code [expr {min(max($unclamped, 0), 4095)}]
+set over [expr {$unclamped != $code}]
 
 puts "d = $d"
+puts "d_first = $first"
+puts "d_second = $second"
 puts "doff = $doff"
 puts "norm = $norm"
-puts "v2_vr = [expr {double($v2) / $scale}]"
+puts "k = $k"
+puts "v2_vr = [expr {double($residue) / $scale}]"
+puts "code_unclamped = $unclamped"
 puts "code = $code"
 puts "over = $over"

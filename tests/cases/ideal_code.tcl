@@ -15,31 +15,48 @@ foreach gain {16 20 24} {
 lassign [run ideal_code.tcl -ratio 3e-3 -half 64 -gain 20] status figures
 check ideal_over_range {[dict get $figures code] == 4095 && [dict get $figures over] == 1}
 
-# Check a conversion worked by hand: halves of 4, u = 0.5
-# Each half gives d1 = +1 -1 +1 with weights 3 2 1, so 2 a half. The
-# comparator-2 decisions sum to 0 in each half, and the extra cycle adds
-# +1, so D = 5 with a final V2 of 1.0 Vr (D + V2 = u x 12). V2 lands on
-# 0 twice, and taking 0 as -1 there would change D.
-lassign [run ideal_code.tcl -ratio 1/530 -half 4 -gain 20 -cal 0] status figures
-check ideal_by_hand {[dict get $figures d] == 5 && [dict get $figures v2_vr] == 1.0}
+# Check a conversion worked by hand: halves of 5, u = 0.5 Vr
+# Cycles 2 to 4 of each half integrate with weights 3 2 1. The first half
+# gives d1 = +1 -1 +1 and d2 = +1 -1 -1 +1, so 2. The second half gives
+# the same d1 and d2 = +1 +1 -1 +1, so 4, and the final strobe adds +1 on
+# a V2 of exactly 0. D = 7 and the residue is -1 Vr, since u x M = 6. V2
+# lands on 0 twice, and taking a tie as -1 would change D.
+lassign [run ideal_code.tcl -ratio 1/530 -half 5 -gain 20 -cal 0] status figures
+check ideal_by_hand {[dict get $figures d] == 7 && [dict get $figures d_first] == 2 && [dict get $figures d_second] == 5 && [dict get $figures v2_vr] == -1.0}
+
+# Check M for both half lengths
+foreach {half norm} {32 930 64 3906} {
+    lassign [run ideal_code.tcl -ratio 0 -half $half -gain 20] status figures
+    check ideal_norm_$half {[dict get $figures norm] == $norm}
+}
 
 # Check the +75% input of the channel row in both half lengths
+# K x u x M is exactly 1536 there, so the code sits off 3584 by the
+# difference of the two residues in LSB, rounded.
 foreach half {32 64} {
     lassign [run ideal_code.tcl -ratio 1.875e-3 -half $half -gain 20] status figures
-    set error [expr {[dict get $figures code] - 3584}]
-    check ideal_75_percent_$half {abs($error) <= 3}
+    lassign [run ideal_code.tcl -ratio 0 -half $half -gain 20 -cal 0] status shorted
+    set k [dict get $figures k]
+    set expected [expr {3584 - $k * ([dict get $figures v2_vr] - [dict get $shorted v2_vr])}]
+    check ideal_75_percent_$half {abs([dict get $figures code] - $expected) <= 0.5}
 }
 
-# Check the V2 bound over many inputs and both halves
-set worst 0
-for {set step -40} {$step <= 40} {incr step} {
-    set ratio [expr {$step * 2.5e-3 / 40.0}]
-    lassign [run ideal_code.tcl -ratio $ratio -half 64 -gain 20 -cal 0] status figures
-    set u [expr {$ratio * 20 * 53 / 4.0}]
-    set residue [expr {$u * [dict get $figures norm] - [dict get $figures d] - [dict get $figures v2_vr]}]
-    set worst [expr {max($worst, abs($residue))}]
+# Check that D plus the residue holds the input exactly, and the quantisation bound
+foreach gain {16 20 24} {
+    set worst 0
+    set worst_lsb 0
+    set reference [expr {$gain == 24 ? 5 : 4}]
+    for {set step -40} {$step <= 40} {incr step} {
+        set ratio [expr {$step * 2.5e-3 / 40.0}]
+        lassign [run ideal_code.tcl -ratio $ratio -half 64 -gain $gain -cal 0] status figures
+        set u [expr {$ratio * $gain * 53.0 / $reference}]
+        set residue [expr {$u * [dict get $figures norm] - [dict get $figures d] - [dict get $figures v2_vr]}]
+        set worst [expr {max($worst, abs($residue))}]
+        set worst_lsb [expr {max($worst_lsb, abs([dict get $figures k] * [dict get $figures v2_vr]))}]
+    }
+    check ideal_v2_exact_$gain {$worst < 1e-9}
+    check ideal_quantisation_$gain {$worst_lsb <= 1.3}
 }
-check ideal_v2_bound {$worst < 1e-9}
 
 # Check the sign of a small input
 lassign [run ideal_code.tcl -ratio 1e-4 -half 64 -gain 20] status plus
