@@ -30,6 +30,7 @@ proc check {name condition} {
 # Load the cases
 source [file join $root tests cases ideal_code.tcl]
 source [file join $root tests cases offset_figure.tcl]
+source [file join $root tests cases channel_error.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

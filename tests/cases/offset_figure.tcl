@@ -18,3 +18,15 @@ foreach arguments {{} {-first 1e-3 -last 1e-3 -gain 20} {-first x -last 1e-3 -ga
     lassign [run offset_figure.tcl {*}$arguments] status figures
     check "offset_rejects {$arguments}" {$status != 0 && ![dict exists $figures offset_uv]}
 }
+
+# Check both modes read from a bench log, 12 integrations at gain 20
+# The bridge readings hold 56 uV x 20 x 6 each; the shorted ones differ in sign.
+set cases [file join $root tests cases offset]
+lassign [run offset_figure.tcl -log [file join $cases known.log] -gain 20 -integrations 12] status figures
+check offset_log {$status == 0 && abs([dict get $figures offset_uv] - 56) < 0.01 && abs([dict get $figures offset_zero_uv] - 0.4167) < 0.001}
+
+# Check that a log with a missing or garbled reading fails
+foreach name {missing garbled absent} {
+    lassign [run offset_figure.tcl -log [file join $cases $name.log] -gain 20 -integrations 12] status figures
+    check offset_log_rejects_$name {$status != 0 && ![dict exists $figures offset_uv]}
+}

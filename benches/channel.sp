@@ -1,0 +1,61 @@
+* todzero channel conversion at +75% of full scale
+
+.param ratio = 1.875e-3
+.include "$ROOT/spice/channel.sp"
+.include "$ROOT/benches/bridge.sp"
+
+* supplies
+* The bridge has its own excitation source, so vsup carries the channel alone.
+vsup vdda 0 {vdd}
+vlogic vddl 0 {vddl}
+vexc top 0 {vdd}
+xbridge top 0 inp inn bridge ratio={ratio}
+
+* bench clock and start
+vclk clk 0 pulse(0 {vddl} 10u 20n 20n {25u - 20n} 50u)
+vreset reset_n 0 pwl(0 0 5u 0 5.02u {vddl})
+vwake wake 0 pwl(0 0 20u 0 20.02u {vddl})
+
+* sequencer in Icarus, halves of 32, gain 20
+ain [clk reset_n wake d1_in d2_in] [dclk dreset dwake dd1 dd2] logic_in
+.model logic_in adc_bridge in_low={0.3 * vddl} in_high={0.7 * vddl}
+aseq [dclk dreset dwake dd1 dd2] [dphase dpd dsettle dzero drev drst1 drst2 dforce1 dforce2 dg20 dg24 dvalid] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/channel_sequencer_32"]
+aout [dphase dpd dsettle dzero drev drst1 drst2 dforce1 dforce2 dg20 dg24 dvalid]
++ [sphase spd ssettle szero srev srst1 srst2 sforce1 sforce2 sg20 sg24 valid] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
+
+* kit buffers drive the level shifters
+xbphase phase sphase vddl 0 sg13g2_buf_1
+xbpd pd spd vddl 0 sg13g2_buf_1
+xbsettle settle ssettle vddl 0 sg13g2_buf_1
+xbzero zero szero vddl 0 sg13g2_buf_1
+xbrev rev srev vddl 0 sg13g2_buf_1
+xbrst1 rst1 srst1 vddl 0 sg13g2_buf_1
+xbrst2 rst2 srst2 vddl 0 sg13g2_buf_1
+xbforce1 force1 sforce1 vddl 0 sg13g2_buf_1
+xbforce2 force2 sforce2 vddl 0 sg13g2_buf_1
+xbg20 g20 sg20 vddl 0 sg13g2_buf_1
+xbg24 g24 sg24 vddl 0 sg13g2_buf_1
+
+* channel
+xchannel inp inn top 0 vdda 0 vddl phase pd zero rev rst1 rst2 force1 force2 g20 g24 settle d1 d2 channel
+
+* decisions into kit buffers, then back to the sequencer
+xbd1 d1_in d1 vddl 0 sg13g2_buf_1
+xbd2 d2_in d2 vddl 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
+tran 100n 7m
+
+* supply current over the bridge conversion
+* The ZERO conversion reports at the first valid pulse, one cycle into the bridge conversion.
+meas tran bridge_start when v(valid)={0.5 * vddl} rise=1
+meas tran bridge_end when v(valid)={0.5 * vddl} rise=2
+meas tran isup avg i(vsup) from=bridge_start to=bridge_end
+let idd_ua = -isup * 1e6
+print idd_ua
+.endc
+.end
