@@ -2,10 +2,11 @@
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+SEQUENCERS := build/sim/channel_sequencer_32 build/sim/channel_sequencer_8
 
-.PHONY: all netlists test signoff channel clean
+.PHONY: all netlists sequencers test signoff channel clean
 
-all: netlists
+all: netlists sequencers
 
 netlists: $(NETLISTS)
 
@@ -14,13 +15,23 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem $<
 	@test -s $@
 
-test: netlists
+# Compile the sequencer for the benches, one half length each
+sequencers: $(SEQUENCERS)
+
+build/sim/channel_sequencer_%: rtl/sequencer.sv benches/channel_sequencer.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s channel_sequencer -Pchannel_sequencer.HALF=$* -o $@ $^
+
+test: all
 	tclsh tests/run.tcl
 	signoff run signoff/todzero.toml
 
-channel:
-	@echo "channel: the channel level and its bench are not built yet" >&2
-	@exit 1
+signoff: all
+	signoff run signoff/todzero.toml
+
+# Convert the bench bridge at typical and print the code
+channel: all
+	signoff sim signoff/todzero.toml channel --corner tt
 
 clean:
 	rm -rf build

@@ -47,14 +47,16 @@ xbd2 d2_in d2 vddl 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
+save v(vddl) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
 tran 100n 7m
 
 * supply current over the bridge conversion
 * The ZERO conversion reports at the first valid pulse, one cycle into the bridge conversion.
-meas tran bridge_start when v(valid)={0.5 * vddl} rise=1
-meas tran bridge_end when v(valid)={0.5 * vddl} rise=2
-meas tran isup avg i(vsup) from=bridge_start to=bridge_end
+meas tran logic_v find v(vddl) at=1u
+let threshold = logic_v / 2
+meas tran bridge_start when v(valid)=$&threshold rise=1
+meas tran bridge_end when v(valid)=$&threshold rise=2
+meas tran isup avg i(vsup) from=$&bridge_start to=$&bridge_end
 let idd_ua = -isup * 1e6
 print idd_ua
 .endc
