@@ -5,10 +5,11 @@
 .include "$ROOT/benches/bridge.sp"
 
 * supplies
-* The bridge has its own excitation source, so vsup carries the channel alone.
-vsup vdda 0 {vdd}
+* The battery ramps from 0 V, so every OTA starts from ground. The bridge has
+* its own excitation source, so vsup carries the channel alone.
+vsup vdda 0 pwl(0 0 10u {vdd})
 vlogic vddl 0 {vddl}
-vexc top 0 {vdd}
+vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio={ratio}
 
 * bench clock and start
