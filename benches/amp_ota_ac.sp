@@ -1,5 +1,5 @@
 * amp_ota loop gain in both amplifier phases
-.param cs=34p cfb=1.4p cload1=2.4p cload2=2.8p lbig=1e9 cbig=1
+.param cs=34p cfb=1.4p cload1=2.4p cload2=4.4p lbig=1e9 cbig=1
 vdd vdda 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
@@ -14,7 +14,7 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-* phase 1: holding cap C3 closes the loop, integrator Cs1 plus routing loads the output
+* phase 1: holding cap C3 closes the loop, wiring loads the output (with margin)
 x1 vdda vss ib1 vcm inp1 inn1 outp1 outn1 p1 p1b p2 p2b amp_ota
 cs1p sump1 0 {cs}
 cs1n sumn1 0 {cs}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {diode sinks IB 1 uA, L 4u for matching} 40 250 0 0 0.2 0.2 {}
 T {tail 2 uA, 2x unit} 240 250 0 0 0.2 0.2 {}
-T {weak inversion at 1 uA for gm} 140 50 0 0 0.2 0.2 {}
+T {weak inversion at 1 uA, 80 um2 against flicker noise} 140 50 0 0 0.2 0.2 {}
 T {matches M1} 340 50 0 0 0.2 0.2 {}
-T {load 1 uA, diode in common mode} 140 -150 0 0 0.2 0.2 {}
+T {load 1 uA, diode in common mode, 16 um2 against flicker noise} 140 -150 0 0 0.2 0.2 {}
 T {matches M3} 340 -150 0 0 0.2 0.2 {}
 T {senses stage 1 common mode, 0.9 MOhm sets stage 1 gain} 530 -150 0 0 0.2 0.2 {}
 T {matches R1} 630 -150 0 0 0.2 0.2 {}
@@ -68,22 +68,22 @@ C {lab_pin.sym} 220 270 0 1 {name=p17 lab=TAIL}
 C {lab_pin.sym} 220 330 0 1 {name=p18 lab=VSS}
 C {lab_pin.sym} 180 300 0 0 {name=p19 lab=IB}
 C {lab_pin.sym} 220 300 0 1 {name=p20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M1 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=p21 lab=X1}
 C {lab_pin.sym} 120 130 0 1 {name=p22 lab=TAIL}
 C {lab_pin.sym} 80 100 0 0 {name=p23 lab=INP}
 C {lab_pin.sym} 120 100 0 1 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=p25 lab=X2}
 C {lab_pin.sym} 320 130 0 1 {name=p26 lab=TAIL}
 C {lab_pin.sym} 280 100 0 0 {name=p27 lab=INN}
 C {lab_pin.sym} 320 100 0 1 {name=p28 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=p29 lab=X1}
 C {lab_pin.sym} 120 -130 0 1 {name=p30 lab=VDDA}
 C {lab_pin.sym} 80 -100 0 0 {name=p31 lab=CMD}
 C {lab_pin.sym} 120 -100 0 1 {name=p32 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 1 {name=p33 lab=X2}
 C {lab_pin.sym} 320 -130 0 1 {name=p34 lab=VDDA}
 C {lab_pin.sym} 280 -100 0 0 {name=p35 lab=CMD}
