@@ -1,56 +1,87 @@
-* int_ota integrator loop ac
+* int_ota loop gain in integrator 1, integrating and holding
 vdd vdda 0 {vdd}
-ib vdda ib 1u
-vcm vcm 0 {vdd/2}
+vss vss 0 0
 
-* hold the integrating phase
-vp1 p1 0 {vdd}
-vp1b p1b 0 0
-vp2 p2 0 0
-vp2b p2b 0 {vdd}
+* bias and VCM from the bias generator
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+xbias vdda vss pd pdb vcm iba ibb ib3 ib4 bias_gen
+xl3 ib3 ib3 vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
+xl4 ib4 ib4 vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
 
-x1 vdda 0 ib vcm inp inn outp outn p1 p1b p2 p2b int_ota
+* amplifier output, references and held switch states
+vaop aop 0 {vdd/2}
+vaon aon 0 {vdd/2}
+vrefp refp 0 {vdd}
+vrefn refn 0 0
+vhi hi 0 {vdd}
+vlo lo 0 0
 
-* servo the held CMFB node
-* With P1 held the sense node floats at DC; this sets it where the clocked loop settles,
-* sense node = bias diode + (output CM - VCM). The 1G resistor leaves the differential loop untouched.
-ecm1 cmmid ib outp vcm 0.5
-ecm2 cmset cmmid outn vcm 0.5
-rcm cmset x1.cmfb 1g
+* phase 1, integrating: Cs1 and Cref1 (D1 = 1) into the summing nodes
+vota1 vdda vddota 0
+xota1 vddota vss iba vcm ipa ina outpa outna hi lo lo hi int_ota
+xsw1 vdda vss vcm aop aon refp refn hi lo lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi
++ tpa tna csbpa csbna crbpa crbna cxbpa cxbna spa sna v1pa v1na gpa gna outpa outna int1_sw
+xcap1 tpa tna csbpa csbna crbpa crbna cxbpa cxbna spa sna v1pa v1na vss int1_cap
 
-* integrator feedback
-cip outp sumn 1.4p
-cin outn sump 1.4p
-csp sump 0 1.4p
-csn sumn 0 1.4p
-clp outp 0 1p
-cln outn 0 1p
+* phase 2, holding: Cs1 samples, Ci1 alone closes the loop
+xota2 vdda vss ibb vcm ipb inb outpb outnb lo hi hi lo int_ota
+xsw2 vdda vss vcm aop aon refp refn lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi lo hi
++ tpb tnb csbpb csbnb crbpb crbnb cxbpb cxbnb spb snb v1pb v1nb gpb gnb outpb outnb int1_sw
+xcap2 tpb tnb csbpb csbnb crbpb crbnb cxbpb cxbnb spb snb v1pb v1nb vss int1_cap
 
-* give the integrating caps a DC path
-rip outp sumn 1g
-rin outn sump 1g
+* comparator 1 in reset and Cs2 sampling V1 load each output
+xcmpa vdda vss v1pa v1na lo lo da dba comp
+xcmpb vdda vss v1pb v1nb lo lo db dbb comp
+xc2a vcm vcm v1pa v1na vss vss vss vss vss vss vss vss vss int2_cap
+xc2b vcm vcm v1pb v1nb vss vss vss vss vss vss vss vss vss int2_cap
 
-* break the loop at the gates
-vbreakp inp sump dc 0 ac 0.5
-vbreakn inn sumn dc 0 ac -0.5
+* servo the held CMFB nodes
+* The sense node floats at DC; this sets it where the clocked loop settles,
+* bias diode + (output CM - VCM). The 1G resistor leaves the differential loop untouched.
+ecma cmseta 0 vol='v(iba) + (v(outpa) + v(outna))/2 - v(vcm)'
+rcma cmseta xota1.cmfb 1g
+ecmb cmsetb 0 vol='v(ibb) + (v(outpb) + v(outnb))/2 - v(vcm)'
+rcmb cmsetb xota2.cmfb 1g
 
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
+* give the floating plates a DC path
+rspa v1pa spa 1g
+rsna v1na sna 1g
+rspb v1pb spb 1g
+rsnb v1nb snb 1g
+rcsba csbpa vcm 1g
+rcrbb crbpb vcm 1g
+
+* break each loop at the OTA gates
+vbpa ipa gpa dc 0 ac 0.5
+vbna ina gna dc 0 ac -0.5
+vbpb ipb gpb dc 0 ac 0.5
+vbnb inb gnb dc 0 ac -0.5
+
+.nodeset v(outpa)={vdd/2} v(outna)={vdd/2} v(spa)={vdd/2} v(sna)={vdd/2}
+.nodeset v(outpb)={vdd/2} v(outnb)={vdd/2} v(spb)={vdd/2} v(snb)={vdd/2}
 
 .control
 set num_threads=1
 op
-print v(outp) v(outn) v(x1.cmfb)
-let idd_ua = -i(vdd)*1e6
-print idd_ua
+print v(outpa) v(outna) v(outpb) v(outnb) v(vcm) v(iba)
+let idd_ua = -i(vdd) * 1e6
+let ota_idd_ua = i(vota1) * 1e6
+print idd_ua ota_idd_ua
 ac dec 20 1 1g
 
-* form open-loop gain and loop gain
-let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
-let loop = -(v(sump)-v(sumn))/(v(inp)-v(inn))
+* open-loop gain and loop gain of each configuration
+let gain = (v(outpa) - v(outna)) / (v(ipa) - v(ina))
+let loopa = -(v(gpa) - v(gna)) / (v(ipa) - v(ina))
+let loopb = -(v(gpb) - v(gnb)) / (v(ipb) - v(inb))
 meas ac dc_gain_db find vdb(gain) at=1
-meas ac unity_hz when vdb(loop)=0
-meas ac loop_phase find vp(loop) when vdb(loop)=0
-let pm_deg = 180 + loop_phase*180/pi
-print dc_gain_db unity_hz pm_deg
+meas ac unity_int_hz when vdb(loopa)=0
+meas ac phase_int find vp(loopa) when vdb(loopa)=0
+meas ac unity_hold_hz when vdb(loopb)=0
+meas ac phase_hold find vp(loopb) when vdb(loopb)=0
+let pm_int_deg = 180 + phase_int * 180 / pi
+let pm_hold_deg = 180 + phase_hold * 180 / pi
+let pm_deg = min(pm_int_deg, pm_hold_deg)
+print dc_gain_db unity_int_hz pm_int_deg unity_hold_hz pm_hold_deg pm_deg
 .endc
 .end

@@ -1,5 +1,10 @@
 * todzero channel
 
+.include amp.sp
+.include int1.sp
+.include int2.sp
+.include clocks.sp
+
 .subckt channel INP INN REFP REFN VDDA VSS VDDL CLK PD ZERO REV RST1 RST2 FORCE1 FORCE2 G20 G24 SETTLE D1 D2
 
 * bias and common mode
