@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SEQUENCERS := build/sim/channel_sequencer_32 build/sim/channel_sequencer_8
 
-.PHONY: all netlists sequencers test signoff channel clean
+.PHONY: all netlists sequencers test signoff channel crossings review-runs clean
 
 all: netlists sequencers
 
@@ -32,6 +32,18 @@ signoff: all
 # Convert the bench bridge at typical and print the code
 channel: all
 	signoff sim signoff/todzero.toml channel --corner tt
+
+# Run the clock block where the supply and process ranges cross
+crossings: all
+	signoff sim signoff/todzero.toml clocks_cross --corner ss_cold --at vdd=3.6
+	signoff sim signoff/todzero.toml clocks_cross --corner ff_hot --at vdd=2.1
+
+# Run the benches that cover review findings without a row of their own
+review-runs: all
+	signoff sim signoff/todzero.toml clocks --corner tt
+	signoff sim signoff/todzero.toml comp_force --corner tt
+	signoff sim signoff/todzero.toml amp_wake --corner ss_cold
+	signoff sim signoff/todzero.toml int1_step --corner tt
 
 clean:
 	rm -rf build

@@ -19,7 +19,9 @@ vwake wake 0 pwl(0 0 20u 0 20.02u {vddl})
 
 * sequencer in Icarus, halves of 32, gain 20
 ain [clk reset_n wake d1_in d2_in] [dclk dreset dwake dd1 dd2] logic_in
-.model logic_in adc_bridge in_low={0.3 * vddl} in_high={0.7 * vddl}
+* One threshold, so that an edge never passes through an unknown state, which
+* the sequencer would take as a second clock edge.
+.model logic_in adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl}
 aseq [dclk dreset dwake dd1 dd2] [dphase dpd dsettle dzero drev drst1 drst2 dforce1 dforce2 dg20 dg24 dvalid] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/channel_sequencer_32"]
 aout [dphase dpd dsettle dzero drev drst1 drst2 dforce1 dforce2 dg20 dg24 dvalid]
@@ -49,7 +51,7 @@ xbd2 d2_in d2 vddl 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vddl) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
-tran 100n 7m
+tran 100n 7m 0 250n
 
 * supply current over the bridge conversion
 * The ZERO conversion reports at the first valid pulse, one cycle into the bridge conversion.

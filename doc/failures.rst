@@ -28,3 +28,36 @@ ls_up, ls_down and clk_gen
 - The operating point of the clock bench failed with "timestep too small" on the cross-coupled shifters and latches. The bench ramps VDDA and VDDL from 0 V, so the start is the trivial state.
 - "timestep too small" also appeared at a buffer input driven through 1 kOhm with only gate capacitance on it. Each buffer input in the benches carries 10 fF of wire load.
 - In an early crossing bench, the REV buffer's input net was named like the REVI output and shorted to it. Buffer inputs are now named in_NAME.
+
+amp_sc
+------
+
+- At ff_hot the gain bench read -0.24% in one reversal state and moved by 1.6e6 ppm between cycles. The bench started from an operating point that left the floating CMFB control node at 3.45 V, with the outputs at ground, and 2.5 settling cycles were too few. The bench now ramps the supply from 0 V with every node at ground, as the channel does.
+- The first phase-2 output after REVA flips is 1.2% low at tt (1.8% at ff_hot). C3 still holds the old polarity, so the phase-1 output swings to -3 times its final value and the finite-gain error escapes the cancellation. It is not fixed. The gain bench reports it as reversal_ppm, and it enters the channel through the first integration of the second half.
+
+amp_ota
+-------
+
+- The input-referred conversion noise was 4.9 uV at gain 16 against the 3 uV stretch row. Flicker noise of the 20/1 input pair and the 2/2 loads dominated. The pair is now 40/2 and the loads 4/4, which gives 4.3 uV, and the phase margin stayed at 79 to 83 deg. The row is still missed.
+- The phase-2 load of the stability bench was 2.8 pF, but Cs1 and C3 give about 4.3 pF. The bench now uses 4.4 pF, and the phase margin at ss_cold fell from 80.3 to 79.0 deg.
+- Before PD release the OTA outputs sat at 0.64 V (ss_cold) and 0.35 V (ff_hot), not at 0 V, because the output PMOS pull up while the bias is off. The wake-up bench holds the outputs, inputs and CMFB control at ground with NMOS clamps until PD falls.
+- A first noise bench printed input_uv = 24, because `$&` on a name built from the loop variable did not expand. Each gain's figure now goes through a plain vector.
+
+int1_sw, int2_sw and comp
+-------------------------
+
+- The operating point of the integrator step bench was NaN on every node, and the transient start then failed with "timestep too small". The shorted Cs1 and Cref1 bottom-plate pairs, the summing nodes and the CMFB node have no DC path. The bench powers up from zero with `uic` and a supply ramp.
+- In ngspice `let`, `a > b` is read as output redirection. The benches use `gt`, `lt` and `eq`.
+- A `meas` inside a cycle loop printed every sample as a judged figure. The step bench samples with `linearize` and reads the vectors by index, and the comparator bench prints its delays before `linearize`, which makes a new plot.
+- The comparator delays came out negative, because the comparator decides before the 20 ns strobe edge reaches 50%. Delays are measured from 10% of the edge.
+- The comparator offset sigma was 4.6 mV with a 10/1 input pair and 2/0.45 latch devices, and 3.3 mV with a 20/2 pair and 4/1 latch. The decision was taken during the slow strobe edge while the reset PMOS still conducted. A strobe buffer and a 2/1 tail brought it to about 1.5 mV.
+- Step-bench runs at ss_cold stopped with "timestep too small" at phase edges, caused by a 10 Ohm supply resistor. The bench drives VDDA from its source and quits when the transient ends early.
+- Open: one of ten mismatch samples of the comparator offset check stopped with "timestep too small" at a strobe falling edge, with the input right at that sample's trip point. The latch was probably reset while metastable.
+- The DC operating point leaves the comparator's SR latch metastable (Q = QB = 1.2 V). The first strobe resolves it and no figure is taken before that.
+
+Channel and offset benches
+--------------------------
+
+- The channel bench cost about 32 CPU seconds a clock cycle. Each CLK edge took about 1000 time points of 5 to 300 ps. With an XSPICE device in the circuit ngspice lowers trtol to 1. `set xtrtol=7` restores the default, but then every run stopped with "timestep too small" at the amplifier input (node inp) during the supply ramp or at a phase edge, so the channel bench keeps trtol at 1 and a 250 ns maximum step.
+- The offset bench on the whole channel would have cost about 20 CPU minutes a run, 30 runs for each CI. It drives the amplifier and both integrators from phase sources with the clock generator's timing at tt, without the clock block and sequencer. With the default trtol of 7 it stopped at the first phase edge after the reversal (node inp), so it sets trtol to 1 as the channel does.
+- A reworked clock generator with shared RC delays, Schmitt triggers and gate-type drivers (112 MOS instead of 160) stopped with "timestep too small" at tt at every maximum step from 100 ns to 1 us, so it was not adopted.

@@ -42,12 +42,12 @@ C {lab_pin.sym} 280 450 0 1 {name=l22 lab=TAIL}
 C {lab_pin.sym} 280 420 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 240 420 0 0 {name=l24 lab=INP}
 T {input pair, 40 um2: 1.1 mV Vt sigma each} 240 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 420 0 0 {name=M2 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 420 0 0 {name=M2 l=2u w=20.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 390 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 540 450 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} 540 420 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 500 420 0 0 {name=l28 lab=INN}
-T {input pair, 40 um2: 1.1 mV Vt sigma each} 500 470 0 0 0.15 0.15 {}
+T {1% wider: 0.4 mV built-in offset, so a noise-free run never strobes an exact tie} 500 470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 420 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 390 0 1 {name=l29 lab=LP}
 C {lab_pin.sym} 800 450 0 1 {name=l30 lab=XP}
