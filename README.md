@@ -1,6 +1,6 @@
 # todzero
 
-todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sensor chip on IHP SG13G2. It turns a bridge into a calibrated 12-bit code in one 6.4 ms conversion and draws at most 60 uA. The analog circuit runs on sg13_hv devices from a 2.1 to 3.6 V battery, and the logic on sg13g2_stdcell at 1.2 V, from -40 to 125 C. A correlated-double-sampling switched-capacitor amplifier feeds a cascade of two first-order incremental delta-sigma stages, whose offsets cancel through a polarity reversal halfway through each conversion. A shorted-input conversion at every wake-up measures what is left.
+todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sensor chip on IHP SG13G2. It turns a bridge into a calibrated 12-bit code in one 6.4 ms conversion and draws at most 60 uA. The analog circuit runs on sg13_hv devices from a 2.1 to 3.6 V battery, and the logic on sg13g2_stdcell at 1.2 V, from -40 to 125 C. A correlated-double-sampling switched-capacitor amplifier feeds a cascade of two first-order incremental delta-sigma stages, whose offsets cancel through a polarity reversal halfway through each conversion. A shorted-input conversion at every wake-up measures what is left, and the sequencer subtracts it.
 
 ```
  bridge ─┬─ INP/INN ─► input mux ─► SC amplifier (CDS, G = 16/20/24) ─► out swap ─┐
@@ -14,35 +14,140 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is not complete yet. Only these leaf cells exist: `bias_gen`, `int_ota` and `amp_ota`. Each figure below is from `signoff run signoff/todzero.toml` on the schematic (xschem netlist with estimated wire loads). Every other row of the specification is open and listed in `signoff/pending`.
+The channel is built on first-cut transistors and runs in ngspice with the sequencer in the loop, but a whole run at typical takes well over an hour of CPU, longer than the 60 minutes that CI gives it, so the whole-channel rows have no figure yet. Each figure below comes from a `signoff sim` run of its bench at the corner named, on the schematic (xschem netlists with estimated wire loads), and `make test` repeats every run. Every open row is listed in `signoff/pending`.
 
 | row | limit | figure | corner | bench |
 |---|---|---|---|---|
-| int_ota_gain | at least 66 dB | 84.0 dB | ss_cold | int_ota_ac |
-| int_ota_pm | at least 55 deg | 89.96 deg | tt | int_ota_ac |
-| amp_ota_pm | at least 55 deg | 80.3 deg, worse of the two phase configurations | ss_cold | amp_ota_ac |
+| channel_tt | within 12 LSB of the ideal code | not measured, cut off at 60 minutes | tt | channel |
+| channel | within 20 LSB | not measured; the ss_cold run stops at 135 us | all | channel |
+| supply_current | at most 60 uA | not measured, from the channel run | tt | channel |
+| offset_cancelled | within 50 uV | -0.10 uV without mismatch; 6 of 10 mismatch runs stop | tt | offset |
+| gain_error | within 0.5% | 0.0063% worst, at gain 16 | ss_cold | gain |
+| int_ota_gain | at least 66 dB | 83.5 dB | ss_cold | int_ota_ac |
+| int_ota_pm | at least 55 deg | 89.1 deg, worst of integrating and holding | ss_cold | int_ota_ac |
+| amp_ota_pm | at least 55 deg | 79.0 deg, worse of the two phase configurations | ss_cold | amp_ota_ac |
 | bias_startup | at most 100 us | 1.68 us | ss_cold | bias_start |
 | powerdown_current (stretch) | at most 50 nA | 2.0 nA, bias_gen alone | ff_hot | powerdown |
+| noise (stretch) | at most 3 uV rms | 4.3 uV at gain 16, estimated from .noise (missed) | tt | noise |
+| zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | |
+| logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | |
 
-The int_ota_ac phase margin of 90 deg is taken with no layout parasitics beyond a few fF of estimated wire load, so it is expected to fall after extraction.
+The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). A 0.9 ms channel run at tt showed the wake-up, the resets in phase 1 only, the forced first decisions and the first integrations of the shorted-input conversion as the ideal sequence has them.
+
+## Design
+
+The amplifier is a correlated-double-sampling switched-capacitor stage on a two-stage Miller OTA (`amp_ota`, `amp_sc`), after "All switched-capacitor realized piezoresistive pressure sensor interface chip for automotive TPMS" (Chen, Zhu, Huang, Cheng), section 2.1. In phase 1 the Cs array (16, 20 or 24 units of 1.4 pF per side) samples the bridge while the holding capacitor C3 stays across the OTA, so the OTA offset is stored on the Cs array at a feedback factor near 1/(G+1). In phase 2 the Cs bottom plates are shorted and the charge moves onto Cf (one unit). REVA swaps the input mux and the output, so the signal keeps its sign and the offset reverses. ZERO opens the INP series switch and shorts the internal inputs to INN.
+
+Each integrator is a folded-cascode OTA (`int_ota`) with switched-capacitor common-mode feedback, an input and output chopper driven by REVI, and a common-centroid array of unit MIM capacitors (`int1_cap`, `int2_cap`). Cs = Ci = 53 units and Cref = 4 units (5 at gain 24), so the reference is Vr = (REFP - REFN) x Cref/53 and a1 = b = 1. The DAC polarity comes from the comparator's SR latch, gated by phase 1 in the VDDA domain. Each comparator (`comp`) is a dynamic latch with a set-dominant SR latch, and FORCE holds the latch at +1 through the strobe after a reset and the integration that follows it.
+
+The clock block (`ls_up`, `clk_gen`, `ls_down`) shifts the 1.2 V sequencer outputs to VDDA and makes non-overlapping phases with delayed bottom-plate copies. REV reaches the amplifier at once and the integrators at the start of the next phase 1, and RST1 and RST2 close the reset switches in phase 1 only. Integrator 2's charge transfer is suppressed in every reset cycle. The bias generator (`bias_gen`) is a constant-gm reference on rppd with a start-up circuit and a power-down, and it makes VCM from a switched rhigh divider with 5 pF of decoupling.
+
+## Conversion
+
+A conversion is 128 cycles of 50 us in two halves of 64. The sequencer changes its outputs at falling CLK edges and samples D1 and D2 at rising edges.
+
+| cycle of a half | integrator 1 | integrator 2 | sequencer |
+|---|---|---|---|
+| 1, reset | RST1; REV reaches it in the second half | RST2 in the first half, idle in the second | raises FORCE1 (and FORCE2 in the first half) for cycle 2 |
+| 2 | first integration, forced +1 | integrates the reset V1, forced +1 in the first half | counts +1 for each forced decision |
+| 3 to 63 | integrates | integrates | counts D1 x (64 - cycle) and D2 |
+| 64, tail | result discarded by the next reset | integrates the last V1 | counts D2; after the second half also the strobe on the final V2 |
+
+The code is 2048 + round(K (D - Doff)), clamped to 0 to 4095, with K = (Cref/53) / (G x M x 1.2207e-6) and M = (H - 2)(H - 1) for halves of H cycles (3906 for the product, 930 for halves of 32). Doff is D of the shorted-input conversion that follows every wake-up. `scripts/ideal_code.tcl` gives the code of an ideal modulator for the same sequence.
+
+## Channel ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| INP, INN | in | analog | bridge outputs, common mode VDDA/2, 2.5 kOhm source |
+| REFP, REFN | in | analog | bridge excitation, sensed at the bridge top and bottom |
+| VDDA, VSS | supply | | battery and ground |
+| VDDL | supply | | 1.2 V logic |
+| CLK | in | VDDL | 20 kHz phase clock, high in phase 1 |
+| PD | in | VDDL | power-down, active high |
+| SETTLE | in | VDDL | wake-up settling: OTA inputs at VCM, each OTA's outputs shorted together |
+| ZERO | in | VDDL | shorted input for calibration |
+| REV | in | VDDL | reversal state, 1 in the second half |
+| RST1, RST2 | in | VDDL | integrator resets, applied in phase 1 only |
+| FORCE1, FORCE2 | in | VDDL | hold that comparator's SR latch at +1 and ignore its strobe |
+| G20, G24 | in | VDDL | gain: none = 16, G20 = 20, G20 and G24 = 24 |
+| D1, D2 | out | VDDL | comparator decisions |
+
+SETTLE is a port of its own because no other sequencer output marks the settling cycles. Nothing in the channel draws DC current from VCM, whose source resistance is about 1.9 MOhm.
+
+## Sequencer
+
+`rtl/sequencer.sv` runs on the 20 kHz bench clock in the VDDL domain. Its parameter HALF is 64 for the product and 32 in the channel bench.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | bench clock and asynchronous reset |
+| wake | in | leaves power-down, settles for 8 cycles, converts a shorted input, then converts the bridge while it stays high |
+| zero_check | in | converts a shorted input after calibration, for the offset after calibration |
+| gain[1:0] | in | 0 = 16, 1 = 20, 2 = 24 |
+| d1, d2 | in | comparator decisions |
+| phase_clk, pd, settle, zero, rev, rst1, rst2, force1, force2, g20, g24 | out | channel controls |
+| valid | out | one cycle after each conversion's final strobe |
+| code[11:0], over | out | calibrated code and the over-range flag |
+| offset_first_raw, offset_second_raw, offset_raw | out | K x D of each half and of the conversion, in LSB, before calibration |
+| offset_first_cal, offset_second_cal, offset_cal | out | the same after subtracting the stored shorted-input values |
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, the drawn first integrator, the planted faults and the temperature channel are not built yet. Two transistor rows fail on ngspice convergence, not on a figure: six of the ten tt mismatch runs of the offset bench, and the channel run at ss_cold, stop with "timestep too small" at a phase edge with ngspice naming the bridge input node inp. The cause is not found yet. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because flicker noise of the amplifier's input pair dominates, and the first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
 
 ## Set-up
 
-You need the IHP SG13G2 kit in `$PDK_ROOT`, xschem, ngspice 45, Tcl and the sign-off command `signoff`, which is installed on the design machines. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Tcl and the sign-off command `signoff`, which is installed on the design machines. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
-    make channel    # converts the bench bridge at typical (fails: the channel is not built yet)
+    make channel    # converts the bench bridge at typical and prints the code (about two CPU hours)
     make test       # runs the script tests, then signoff run signoff/todzero.toml
+
+`make crossings` runs the clock block at the crossings of the supply and process ranges (see below).
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/todzero.limits.toml` (tt: 3.0 V, 27 C; ss_cold: 2.1 V, -40 C; ff_hot: 3.6 V, 125 C). All figures come from the xschem schematics with estimated wire loads, since nothing is drawn yet.
+
+| bench | what it runs | figures |
+|---|---|---|
+| channel | whole channel from a supply ramp and PD, sequencer in Icarus through d_cosim, wake-up, a shorted-input conversion and a conversion at +75% of full scale, gain 20, halves of 32 | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua` |
+| offset | amplifier and both integrators with comparator 1, phases from sources with the clock generator's tt timing, DAC off, wake-up, 8 + 8 cycles with ZERO = 1, then 8 + 8 on the balanced bridge | `offset_uv`, `offset_zero_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v` |
+| gain | amplifier at `{gain}` with its Cs1 load, two bridge imbalances, both REV states | `error_pct` |
+| noise | `.noise` of the amplifier in phase 2 plus the sampled kT/C, averaged over one conversion (an estimate) | `input_uv` |
+| amp_ota_ac | amplifier OTA loop gain in both phase configurations | `pm_deg`, each phase |
+| int_ota_ac | integrator OTA loop gain, integrating and holding, on int1_cap | `dc_gain_db`, `pm_deg` |
+| bias_start | bias current after a supply ramp and after PD release | `t_start_us` |
+| powerdown | supply current of bias_gen in PD | `idd_na` |
+
+The channel bench uses the same d_cosim model with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1): with `set xtrtol=7` every channel run stopped with "timestep too small" at the amplifier input. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
+
+Four more benches back findings of the design review and run outside CI: `clocks` and `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
+
+| run | figures |
+|---|---|
+| `clocks` at tt | non-overlap 86.9 ns, bottom-plate delay 61.7 ns, R1 in phase 2 at most 49 uV (DR16), 0.85 uA |
+| `clocks_cross` at ss, 3.6 V, -40 C, VDDL 1.08 V | every shifter flips (DR5), worst delay 12.2 ns, non-overlap 68.7 ns, bottom-plate delay 46.3 ns |
+| `clocks_cross` at ff, 2.1 V, 125 C, VDDL 1.32 V | every shifter flips, worst delay 28.3 ns, non-overlap 156.3 ns, bottom-plate delay 113.0 ns |
+| `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), FORCE takes 8.0 ns, release 9.8 ns |
+| `amp_wake` at ss_cold | from clamped ground nodes the output common mode is within 6.2 mV after eight settling cycles, gain 20.000 (DR6) |
+| `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal |
+
+`int1_step` ran before the comparator's input pair was made 1% unequal, and `comp_force` ran after.
+
+## Bench CPU time
+
+Measured in single runs on one core: channel about 65 minutes at tt (about 27 s a clock cycle, nearly all of it at the clock edges), offset 4.8 minutes a run, gain 57 to 73 s, clocks 58 to 82 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 4 to 5 s, noise 3.5 s, bias_start 6.5 s, powerdown 1.8 s, amp_ota_ac 1.2 to 1.7 s. The channel runs set the CI time, well over the 30 minute aim.
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cell schematics and symbols |
-| benches/ | ngspice testbenches, one for each row |
-| scripts/ | `ideal_code.tcl` (ideal conversion of the same sequence) and `offset_figure.tcl` |
+| spice/ | block and channel levels (`amp`, `int1`, `int2`, `clocks`, `channel`) |
+| rtl/ | `sequencer.sv` |
+| benches/ | ngspice testbenches, the bench bridge and the bench top level of the sequencer |
+| scripts/ | `ideal_code.tcl`, `channel_error.tcl` and `offset_figure.tcl` |
 | signoff/ | configuration, locked limits and the pending list |
-| tests/ | tests of the measurement scripts |
-
-## Bench CPU time
-
-Measured at tt in single runs: bias_start 6.5 s, powerdown 1.8 s, int_ota_ac 0.5 s, amp_ota_ac 2 s.
+| tests/ | tests of the scripts (`tclsh tests/run.tcl`) |
+| doc/ | design review table and design failures |
