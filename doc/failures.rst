@@ -61,3 +61,7 @@ Channel and offset benches
 - The channel bench cost about 32 CPU seconds a clock cycle. Each CLK edge took about 1000 time points of 5 to 300 ps. With an XSPICE device in the circuit ngspice lowers trtol to 1. `set xtrtol=7` restores the default, but then every run stopped with "timestep too small" at the amplifier input (node inp) during the supply ramp or at a phase edge, so the channel bench keeps trtol at 1 and a 250 ns maximum step.
 - The offset bench on the whole channel would have cost about 20 CPU minutes a run, 30 runs for each CI. It drives the amplifier and both integrators from phase sources with the clock generator's timing at tt, without the clock block and sequencer. With the default trtol of 7 it stopped at the first phase edge after the reversal (node inp), so it sets trtol to 1 as the channel does.
 - A reworked clock generator with shared RC delays, Schmitt triggers and gate-type drivers (112 MOS instead of 160) stopped with "timestep too small" at tt at every maximum step from 100 ns to 1 us, so it was not adopted.
+- The first channel run returned D = 0 in both conversions, with SETTLE six cycles long and RST1 an 8 ns glitch. The sequencer's logic inputs came through adc_bridge models with a band between in_low and in_high, so each 20 ns clock edge passed through an unknown state and gave the sequencer two edges. The bridge models now have one threshold at VDDL/2.
+- The first offset run read 75 uV at tt without mismatch, with V1 of the same sign in both halves. The reference was switched off by tying REFP and REFN to the excitation, where the DAC's NMOS switch to REFN cannot conduct, so one Cref bottom plate floated and coupled charge in every cycle. REFP and REFN now sit at mid-excitation from a divider, and the figure is -0.10 uV.
+- Offset runs stopped with "timestep too small" at the reset edge that followed each integrator reset. After a reset V1 is exactly 0 in a noise-free run, so comparator 1 strobed an exact tie. One transistor of the comparator's input pair is now 1% wider, which gives a 0.4 mV offset that the modulator does not see. Six of ten mismatch runs still stop at a phase edge, cause not found.
+- The channel bench at tt needs over two CPU hours, far beyond the CI budget, so CI cuts it off at 60 minutes and the whole-channel rows are open.

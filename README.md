@@ -19,6 +19,7 @@ The channel is built on first-cut transistors and runs in ngspice with the seque
 | row | limit | figure | corner | bench |
 |---|---|---|---|---|
 | channel_tt | within 12 LSB of the ideal code | not measured, cut off at 60 minutes | tt | channel |
+| channel_offset_raw (stretch) | reported | -10 LSB, from a run cut off after the shorted-input conversion | tt | channel |
 | channel | within 20 LSB | not measured; the ss_cold run stops at 135 us | all | channel |
 | supply_current | at most 60 uA | not measured, from the channel run | tt | channel |
 | offset_cancelled | within 50 uV | -0.10 uV without mismatch; 6 of 10 mismatch runs stop | tt | offset |
@@ -32,7 +33,7 @@ The channel is built on first-cut transistors and runs in ngspice with the seque
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | |
 
-The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). A 0.9 ms channel run at tt showed the wake-up, the resets in phase 1 only, the forced first decisions and the first integrations of the shorted-input conversion as the ideal sequence has them.
+The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). A channel run at tt without the CI time-out reached the end of the shorted-input conversion after 81 CPU minutes and logged a raw offset of -10 LSB (-7 and -3 LSB in the two halves, about three steps of D at halves of 32), but was cut off at 110 minutes before the bridge conversion ended. A 0.9 ms channel run at tt showed the wake-up, the resets in phase 1 only, the forced first decisions and the first integrations of the shorted-input conversion as the ideal sequence has them.
 
 ## Design
 
@@ -137,7 +138,7 @@ Four more benches back findings of the design review and run outside CI: `clocks
 
 ## Bench CPU time
 
-Measured in single runs on one core: channel about 65 minutes at tt (about 27 s a clock cycle, nearly all of it at the clock edges), offset 4.8 minutes a run, gain 57 to 73 s, clocks 58 to 82 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 4 to 5 s, noise 3.5 s, bias_start 6.5 s, powerdown 1.8 s, amp_ota_ac 1.2 to 1.7 s. The channel runs set the CI time, well over the 30 minute aim.
+Measured in single runs on one core: channel over two hours at tt (81 CPU minutes to the end of the shorted-input conversion, cycle 80 of 137; nearly all of it is spent at the clock edges), offset 4.8 minutes a run, gain 57 to 73 s, clocks 58 to 82 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 4 to 5 s, noise 3.5 s, bias_start 6.5 s, powerdown 1.8 s, amp_ota_ac 1.2 to 1.7 s. The channel runs set the CI time: with them cut off at 60 minutes, after the offset runs have taken the cores for about 20 minutes, `make test` is planned at about 85 minutes on 8 cores, well over the 30 minute aim.
 
 ## Layout of the sources
 
