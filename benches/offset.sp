@@ -5,15 +5,15 @@
 .include "$ROOT/spice/int2.sp"
 .include "$ROOT/benches/bridge.sp"
 
-* cycle timing
-* Cycle n starts at (n + 1) x 50 us. PD falls at 25 us, cycles 0 to 7 settle,
-* cycles 8 to 23 convert with ZERO = 1 and cycles 24 to 39 convert the
-* balanced bridge, in halves of 8 (reset, 6 integrations, tail).
 * step control
 * Sharp switch edges at the amplifier input failed to converge with the default
 * trtol of 7, so the transient runs with the tighter value that XSPICE benches use.
 .option trtol=1
 
+* cycle timing
+* Cycle n starts at (n + 1) x 50 us. PD falls at 25 us, cycles 0 to 7 settle,
+* cycles 8 to 23 convert with ZERO = 1 and cycles 24 to 39 convert the
+* balanced bridge, in halves of 8 (reset, 6 integrations, tail).
 .param period = 50u
 .param half = 25u
 .param early = 150n

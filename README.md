@@ -121,7 +121,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | bias_start | bias current after a supply ramp and after PD release | `t_start_us` |
 | powerdown | supply current of bias_gen in PD | `idd_na` |
 
-The channel bench uses the same d_cosim model with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1): with `set xtrtol=7` every channel run stopped with "timestep too small" at the amplifier input. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
+The channel bench feeds the sequencer through adc_bridge models with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1): with `set xtrtol=7` every channel run stopped with "timestep too small" at the amplifier input. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
 
 Four more benches back findings of the design review and run outside CI: `clocks` and `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
 
