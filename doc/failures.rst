@@ -33,6 +33,7 @@ amp_sc
 ------
 
 - At ff_hot the gain bench read -0.24% in one reversal state and moved by 1.6e6 ppm between cycles. The bench started from an operating point that left the floating CMFB control node at 3.45 V, with the outputs at ground, and 2.5 settling cycles were too few. The bench now ramps the supply from 0 V with every node at ground, as the channel does.
+- Offset runs stopped with "timestep too small" at phase edges, with ngspice naming node inp. ZP and ZN, the nets of the input switch chain between the ZERO and REV switches, carried only the switches' junction capacitance. Each now has 20 fF of estimated wire load. The tt mismatch sample that stopped at 650 us now runs to the end, but 4 of the 10 tt samples still stop (6 before), so the cause is not only these nets.
 - The first phase-2 output after REVA flips is 1.2% low at tt (1.8% at ff_hot). C3 still holds the old polarity, so the phase-1 output swings to -3 times its final value and the finite-gain error escapes the cancellation. It is not fixed. The gain bench reports it as reversal_ppm, and it enters the channel through the first integration of the second half.
 
 amp_ota

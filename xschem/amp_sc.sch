@@ -63,6 +63,8 @@ T {route to integrator 1} 2000 3650 0 0 0.15 0.15 {}
 T {route to integrator 1} 2200 3650 0 0 0.15 0.15 {}
 T {OTA to array} 2400 3650 0 0 0.15 0.15 {}
 T {OTA to array} 2600 3650 0 0 0.15 0.15 {}
+T {input switch chain} 2800 3650 0 0 0.15 0.15 {}
+T {input switch chain} 3000 3650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MZIN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ZP}
@@ -571,6 +573,12 @@ C {lab_pin.sym} 2420 3630 0 0 {name=l378 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2620 3600 0 0 {name=CW13 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2620 3570 0 0 {name=l379 lab=OUTN}
 C {lab_pin.sym} 2620 3630 0 0 {name=l380 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2820 3600 0 0 {name=CW14 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2820 3570 0 0 {name=l381 lab=ZP}
+C {lab_pin.sym} 2820 3630 0 0 {name=l382 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3020 3600 0 0 {name=CW15 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3020 3570 0 0 {name=l383 lab=ZN}
+C {lab_pin.sym} 3020 3630 0 0 {name=l384 lab=VSS}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -660 0 0 {name=p3 lab=VCM}
