@@ -12,6 +12,11 @@ vlogic vddl 0 {vddl}
 vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio={ratio}
 
+* pad and board capacitance of the bridge nets
+cpadp inp 0 2p
+cpadn inn 0 2p
+cpadt top 0 2p
+
 * bench clock and start
 vclk clk 0 pulse(0 {vddl} 10u 20n 20n {25u - 20n} 50u)
 vreset reset_n 0 pwl(0 0 5u 0 5.02u {vddl})

@@ -59,7 +59,8 @@ int1_sw, int2_sw and comp
 Channel and offset benches
 --------------------------
 
-- The channel bench cost about 32 CPU seconds a clock cycle. Each CLK edge took about 1000 time points of 5 to 300 ps. With an XSPICE device in the circuit ngspice lowers trtol to 1. `set xtrtol=7` restores the default, but then every run stopped with "timestep too small" at the amplifier input (node inp) during the supply ramp or at a phase edge, so the channel bench keeps trtol at 1 and a 250 ns maximum step.
+- The channel bench costs about 45 CPU seconds a clock cycle at tt (1 ms, 20 cycles, took 890 s: 42773 accepted and 15967 rejected time points, 191120 iterations, 77% of it in device evaluation). About 2100 time points fall in each active cycle, nearly all in ten windows of about 3 ns with steps near 20 ps, one for each switching event of the clock block: the CLK shifter, then per phase the first delay stage with P1 or P2 and the second with P1D or P2D. The clock bench alone shows the same ten windows with 90 to 110 points each, so the count is set by the clock generator's sequential events, and the rest of the channel mainly adds cost to each point.
+- Looser step control was tried on 1 ms channel runs and on the clock bench. With an XSPICE device in the circuit ngspice lowers trtol to 1; `set xtrtol=7`, reltol = 3e-4 or 1e-3 (gear or trap), chgtol = 1e-13 or 1e-12, a 1 us supply ramp and KLU all stopped with "timestep too small" during the supply ramp or in the first active cycle. Restoring trtol = 7 after the ramp (stop, `set xtrtol=7`, resume) saved about 10% before it stopped at 385 us. An `option` command between stop and resume does not reach the running analysis. The channel bench keeps gear, reltol = 1e-4 and trtol = 1.
 - The offset bench on the whole channel would have cost about 20 CPU minutes a run, 30 runs for each CI. It drives the amplifier and both integrators from phase sources with the clock generator's timing at tt, without the clock block and sequencer. With the default trtol of 7 it stopped at the first phase edge after the reversal (node inp), so it sets trtol to 1 as the channel does.
 - A reworked clock generator with shared RC delays, Schmitt triggers and gate-type drivers (112 MOS instead of 160) stopped with "timestep too small" at tt at every maximum step from 100 ns to 1 us, so it was not adopted.
 - The first channel run returned D = 0 in both conversions, with SETTLE six cycles long and RST1 an 8 ns glitch. The sequencer's logic inputs came through adc_bridge models with a band between in_low and in_high, so each 20 ns clock edge passed through an unknown state and gave the sequencer two edges. The bridge models now have one threshold at VDDL/2.
