@@ -22,7 +22,7 @@ The channel is built on first-cut transistors and runs in ngspice with the seque
 | channel_offset_raw (stretch) | reported | -10 LSB, from a run cut off after the shorted-input conversion | tt | channel |
 | channel | within 20 LSB | not measured; the ss_cold run stops at 135 us | all | channel |
 | supply_current | at most 60 uA | not measured, from the channel run | tt | channel |
-| offset_cancelled | within 50 uV | -0.10 uV without mismatch; 6 of 10 mismatch runs stop | tt | offset |
+| offset_cancelled | within 50 uV | -0.10 uV without mismatch; 4 of 10 mismatch runs stop | tt | offset |
 | gain_error | within 0.5% | 0.0063% worst, at gain 16 | ss_cold | gain |
 | int_ota_gain | at least 66 dB | 83.5 dB | ss_cold | int_ota_ac |
 | int_ota_pm | at least 55 deg | 89.1 deg, worst of integrating and holding | ss_cold | int_ota_ac |
@@ -95,7 +95,7 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, the drawn first integrator, the planted faults and the temperature channel are not built yet. Two transistor rows fail on ngspice convergence, not on a figure: six of the ten tt mismatch runs of the offset bench, and the channel run at ss_cold, stop with "timestep too small" at a phase edge with ngspice naming the bridge input node inp. The cause is not found yet. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because flicker noise of the amplifier's input pair dominates, and the first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, the drawn first integrator, the planted faults and the temperature channel are not built yet. Two transistor rows fail on ngspice convergence, not on a figure: four of the ten tt mismatch runs of the offset bench, and the channel run at ss_cold, stop with "timestep too small" at a phase edge with ngspice naming the bridge input node inp. Giving the input switch chain its wire load brought the offset failures down from six, but the cause is not found yet. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because flicker noise of the amplifier's input pair dominates, and the first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
 
 ## Set-up
 
