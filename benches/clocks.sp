@@ -179,7 +179,7 @@ print p1_rise_ns p1d_fall_ns
 * R1 and R2 close in phase 1 only, although RST1 and RST2 rise a phase early
 meas tran r1_in_phase2 max v(r1) from=30u to=55u
 meas tran r1_in_phase1 max v(r1) from=55u to=80u
-meas tran r1_after max v(r1) from=80.5u to=105u
+meas tran r1_after max v(r1) from=80.5u to=130u
 meas tran r2_in_phase2 max v(r2) from=80u to=105u
 meas tran r2_in_phase1 max v(r2) from=105u to=130u
 let r1_in_phase2_v = r1_in_phase2

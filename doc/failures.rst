@@ -28,6 +28,8 @@ ls_up, ls_down and clk_gen
 - The operating point of the clock bench failed with "timestep too small" on the cross-coupled shifters and latches. The bench ramps VDDA and VDDL from 0 V, so the start is the trivial state.
 - "timestep too small" also appeared at a buffer input driven through 1 kOhm with only gate capacitance on it. Each buffer input in the benches carries 10 fF of wire load.
 - In an early crossing bench, the REV buffer's input net was named like the REVI output and shorted to it. Buffer inputs are now named in_NAME.
+- The clock bench read R1 after the reset cycle only up to the end of the following phase 2, so a glitch at the start of the next phase 1 would have passed. The window now runs to the end of that phase 1 (42 uV at tt).
+- A clock generator with one slow NOR per phase and the delayed copies a few ns behind the phases cut the time points of each clock edge to 0.55 of the present design at tt, but it gives 18 ns of non-overlap at tt and 4.4 ns from P1 to P1D at ss, 3.6 V, against the 50 ns and 30 ns of the timing plan. It was not adopted.
 
 amp_sc
 ------
