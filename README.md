@@ -14,15 +14,15 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors and runs in ngspice with the sequencer in the loop, but a whole run at typical takes well over an hour of CPU, longer than the 60 minutes that CI gives it, so the whole-channel rows have no figure yet. Each figure below comes from a `signoff sim` run of its bench at the corner named, on the schematic (xschem netlists with estimated wire loads), and `make test` repeats every run. Every open row is listed in `signoff/pending`.
+The channel is built on first-cut transistors and converts in ngspice with the sequencer in the loop. A whole run at typical takes 107 CPU minutes, longer than the 60 minutes that CI gives it, so the whole-channel figures below come from one run of the channel bench at tt with the 240-minute time-out that `make channel` sets, and CI still lists those rows as open. Each figure below comes from a `signoff sim` run of its bench at the corner named, on the schematic (xschem netlists with estimated wire loads), and `make test` repeats every run. Every open row is listed in `signoff/pending`.
 
 | row | limit | figure | corner | bench |
 |---|---|---|---|---|
-| channel_tt | within 12 LSB of the ideal code | not measured, cut off at 60 minutes | tt | channel |
-| channel_offset_raw (stretch) | reported | -10 LSB, from a run cut off after the shorted-input conversion | tt | channel |
-| channel | within 20 LSB | not measured; the ss_cold run stops at 135 us | all | channel |
-| supply_current | at most 60 uA | not measured, from the channel run | tt | channel |
-| offset_cancelled | within 50 uV | -0.10 uV without mismatch; 4 of 10 mismatch runs stop | tt | offset |
+| channel_tt | within 12 LSB of the ideal code | 13 LSB (missed), code 3590 against 3577, from the 240-minute run | tt | channel |
+| channel_offset_raw (stretch) | reported | -10 LSB, from the same run | tt | channel |
+| channel | within 20 LSB | 13 LSB at tt from the same run; the ss_cold run stops at 135 us | all | channel |
+| supply_current | at most 60 uA | 23.8 uA, from the same run | tt | channel |
+| offset_cancelled | within 50 uV | -1.5 to +1.3 uV in the 14 of 30 CI mismatch runs that reach the end; the others stop | all | offset |
 | gain_error | within 0.5% | 0.0063% worst, at gain 16 | ss_cold | gain |
 | int_ota_gain | at least 66 dB | 83.5 dB | ss_cold | int_ota_ac |
 | int_ota_pm | at least 55 deg | 89.1 deg, worst of integrating and holding | ss_cold | int_ota_ac |
@@ -33,7 +33,7 @@ The channel is built on first-cut transistors and runs in ngspice with the seque
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | |
 
-The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). A channel run at tt without the CI time-out reached the end of the shorted-input conversion after 81 CPU minutes and logged a raw offset of -10 LSB (-7 and -3 LSB in the two halves, about three steps of D at halves of 32), but was cut off at 110 minutes before the bridge conversion ended. A 0.9 ms channel run at tt showed the wake-up, the resets in phase 1 only, the forced first decisions and the first integrations of the shorted-input conversion as the ideal sequence has them.
+The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. With a zero input every other decision is an exact tie. `scripts/ideal_code.tcl` counts a tie as +1, and the comparators' built-in 0.4 mV tie-break resolves it as -1, which accounts for two of the four steps of D (about 3.3 LSB each at halves of 32).
 
 ## Design
 
@@ -95,13 +95,13 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, the drawn first integrator, the planted faults and the temperature channel are not built yet. Two transistor rows fail on ngspice convergence, not on a figure: four of the ten tt mismatch runs of the offset bench, and the channel run at ss_cold, stop with "timestep too small" at a phase edge with ngspice naming the bridge input node inp. Giving the input switch chain its wire load brought the offset failures down from six, but the cause is not found yet. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because flicker noise of the amplifier's input pair dominates, and the first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, the drawn first integrator, the planted faults and the temperature channel are not built yet. Two transistor rows fail on ngspice convergence, not on a figure: 16 of the 30 mismatch runs of the offset bench (7 at tt, 9 at ss_cold), and the channel run at ss_cold, stop with "timestep too small" at a cycle boundary. Which samples stop changes with the order of the netlist, so round-off decides it, and the cause is not found yet. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because flicker noise of the amplifier's input pair dominates, and the first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
 
 ## Set-up
 
 You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Tcl and the sign-off command `signoff`, which is installed on the design machines. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
-    make channel    # converts the bench bridge at typical and prints the code (about two CPU hours)
+    make channel    # converts the bench bridge at typical and prints the code (about 110 minutes)
     make test       # runs the script tests, then signoff run signoff/todzero.toml
 
 `make crossings` runs the clock block at the crossings of the supply and process ranges (see below).
@@ -121,7 +121,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | bias_start | bias current after a supply ramp and after PD release | `t_start_us` |
 | powerdown | supply current of bias_gen in PD | `idd_na` |
 
-The channel bench feeds the sequencer through adc_bridge models with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1): with `set xtrtol=7` every channel run stopped with "timestep too small" at the amplifier input. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
+The channel bench feeds the sequencer through adc_bridge models with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1) with gear integration and reltol = 1e-4: every looser setting that was tried (trtol 7, reltol 3e-4 or 1e-3 with gear or trap, chgtol 1e-13 or 1e-12) stopped with "timestep too small" during the supply ramp or in the first active cycle. The bridge nets carry 2 pF of pad and board capacitance. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
 
 Four more benches back findings of the design review and run outside CI: `clocks` and `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
 
@@ -138,7 +138,7 @@ Four more benches back findings of the design review and run outside CI: `clocks
 
 ## Bench CPU time
 
-Measured in single runs on one core: channel over two hours at tt (81 CPU minutes to the end of the shorted-input conversion, cycle 80 of 137; nearly all of it is spent at the clock edges), offset 4.8 minutes a run, gain 57 to 73 s, clocks 58 to 82 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 4 to 5 s, noise 3.5 s, bias_start 6.5 s, powerdown 1.8 s, amp_ota_ac 1.2 to 1.7 s. The channel runs set the CI time: with them cut off at 60 minutes, after the offset runs have taken the cores for about 20 minutes, `make test` is planned at about 85 minutes on 8 cores, well over the 30 minute aim.
+Measured in single runs on one core: channel 107 CPU minutes at tt, about 45 s a cycle over 137 cycles, nearly all of it in the ten switching events of the clock block in each cycle, offset 4.8 minutes a run, gain 57 to 73 s, clocks 58 to 82 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 4 to 5 s, noise 3.5 s, bias_start 6.5 s, powerdown 1.8 s, amp_ota_ac 1.2 to 1.7 s. The channel runs set the CI time: with them cut off at 60 minutes, after the offset runs have taken the cores for about 20 minutes, `make test` took 4526 s (75 minutes) on 8 cores in the last CI run, well over the 30 minute aim.
 
 ## Layout of the sources
 
