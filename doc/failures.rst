@@ -69,5 +69,5 @@ Channel and offset benches
 - The first offset run read 75 uV at tt without mismatch, with V1 of the same sign in both halves. The reference was switched off by tying REFP and REFN to the excitation, where the DAC's NMOS switch to REFN cannot conduct, so one Cref bottom plate floated and coupled charge in every cycle. REFP and REFN now sit at mid-excitation from a divider, and the figure is -0.10 uV.
 - Offset runs stopped with "timestep too small" at the reset edge that followed each integrator reset. After a reset V1 is exactly 0 in a noise-free run, so comparator 1 strobed an exact tie. One transistor of the comparator's input pair is now 1% wider, which gives a 0.4 mV offset that the modulator does not see. Six of ten mismatch runs still stop at a phase edge, cause not found.
 - The channel bench at tt needs 107 CPU minutes (a `signoff sim` run at tt with the 240-minute time-out that `make channel` sets, 110 minutes on one core while CI ran beside it), so CI cuts it off at 60 minutes and the whole-channel rows stay open.
-- channel_tt, attempt 1: that run gave code 3590 against the ideal 3577, an error of 13 LSB against the 12 LSB limit. The bridge conversion's D is 461, exactly the ideal one. The whole error comes from the shorted-input conversion, whose Doff is -3 (-2 and -1 in the two halves) where the ideal modulator gives +1. With a zero input every other decision of the ideal modulator is an exact tie, and `scripts/ideal_code.tcl` counts a tie as +1, while the comparator's 1% wider M2 on the INN side resolves a tie as -1 (D low for INP = INN at tt in a single-comparator run). Counting ties as -1, the ideal Doff would be -1, so the tie rule accounts for two of the four steps. Not yet fixed: the next attempt moves the wider device to the INP side, so that the circuit resolves ties as the ideal modulator does.
+- channel_tt, attempt 1: that run gave code 3590 against the ideal 3577, an error of 13 LSB against the 12 LSB limit. The bridge conversion's D is 461, exactly the ideal one. The whole error comes from the shorted-input conversion, whose Doff is -3 (-2 and -1 in the two halves) where the ideal modulator gives +1. With a zero input every other decision of the ideal modulator is an exact tie, and `scripts/ideal_code.tcl` counts a tie as +1, while the comparator's 1% wider M2 on the INN side resolves a tie as -1 (D low for INP = INN at tt in a single-comparator run). A diagnostic channel run with the wider device on the INP side, stopped after the shorted-input conversion, gave Doff = -3 again (0 and -3 in the halves), so the tie rule only moves decisions between the halves. The cause of the four steps is not found. The offset bench, which covers the amplifier and integrator 1, reads about 0.1 uV, so integrator 2, comparator 2 and the final decision come next.
 - Offset runs in CI: 16 of the 30 runs stopped with "timestep too small" exactly at a cycle boundary, where P2 falls. The same tt sample ran to the end in a run whose netlist listed the ZP and ZN wire loads in another order, so round-off decides which sample stops. ngspice names node inp in every case, which is the first node of the deck and not necessarily the failing one.

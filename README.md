@@ -33,7 +33,7 @@ The channel is built on first-cut transistors and converts in ngspice with the s
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | |
 
-The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. With a zero input every other decision is an exact tie. `scripts/ideal_code.tcl` counts a tie as +1, and the comparators' built-in 0.4 mV tie-break resolves it as -1, which accounts for two of the four steps of D (about 3.3 LSB each at halves of 32).
+The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. With a zero input every other decision is an exact tie, and `scripts/ideal_code.tcl` counts a tie as +1 while the comparators' built-in 0.4 mV tie-break resolves it as -1. A diagnostic run with the tie-break moved to the INP side gave Doff = -3 again, split 0 and -3 between the halves instead of -2 and -1, so the tie rule moves decisions between the halves but does not explain the four steps of D (about 3.3 LSB each at halves of 32). Their cause is not found yet.
 
 ## Design
 
