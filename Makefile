@@ -35,10 +35,28 @@ channel: all
 	sed 's/^minutes = 60$$/minutes = 240/' signoff/todzero.toml > build/channel.toml
 	signoff sim build/channel.toml channel --corner tt
 
-# Run the clock block where the supply and process ranges cross
+# Run each block's shortest bench where the supply, process and passive ranges cross
+# The two passive corners live in benches/crossings.toml, so CI never runs them.
+CROSSING_BENCHES := bias_start amp_ota_ac int_ota_ac comp_force clocks_cross clocks
+CROSSING_CASES := ss_cold:vdd=3.6 ff_hot:vdd=2.1 ss_bcs ff_wcs
+
 crossings: all
-	signoff sim signoff/todzero.toml clocks_cross --corner ss_cold --at vdd=3.6
-	signoff sim signoff/todzero.toml clocks_cross --corner ff_hot --at vdd=2.1
+	@mkdir -p build/crossings
+	@rm -f build/crossings/*.failed
+	@for bench in $(CROSSING_BENCHES); do \
+	  for case in $(CROSSING_CASES); do \
+	    corner=$${case%%:*}; at=$${case#$$corner}; at=$${at#:}; \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "crossings: $$bench at $$corner $$at"; \
+	    { /usr/bin/time -f "crossings: cpu_s = %U user, %S system" \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner $${at:+--at $$at} \
+	        || touch build/crossings/$$bench.$$corner.failed; } 2>&1 | tee $$log; \
+	    cat build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log >> $$log 2>/dev/null; \
+	  done; \
+	done
+	@if ls build/crossings/*.failed >/dev/null 2>&1; then \
+	  echo "crossings: runs that stopped or missed a row:"; ls build/crossings/*.failed; exit 1; \
+	else echo "crossings: every run met its rows"; fi
 
 # Run the benches that cover review findings without a row of their own
 review-runs: all

@@ -109,7 +109,7 @@ xld2 d2l d2 vddl 0 sg13g2_buf_1
 set num_threads=1
 save vdda vsup#branch clk p1 p1b p2 p2b p1d p1db p2d p2db i2p1 i2p1b i2p1d i2p1db stb
 + reva revi r1 r2 d1 d2
-tran 10n 210u 0 50n
+tran 10n 160u 0 50n
 echo "clocks: transient done"
 
 * set the mid-rail threshold
@@ -214,7 +214,7 @@ let d2_low_v = d2_low
 print d1_high_v d2_low_v
 
 * VDDA current over a full cycle
-meas tran isup avg i(vsup) from=155u to=205u
+meas tran isup avg i(vsup) from=105u to=155u
 let idd_ua = -isup*1e6
 print idd_ua
 
