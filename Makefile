@@ -3,10 +3,12 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SEQUENCERS := build/sim/channel_sequencer_32
+LAYOUTS := build/layout/int_ota.gds build/layout/int1_cap.gds build/layout/int1_sw.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sequencers test signoff channel crossings review-runs clean
+.PHONY: all netlists sequencers layout test signoff channel crossings review-runs clean
 
-all: netlists sequencers
+all: netlists sequencers layout
 
 netlists: $(NETLISTS)
 
@@ -14,6 +16,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem $<
 	@test -s $@
+
+# Draw the first integrator
+# The script places the capacitor units and the switches from their schematic netlists.
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/int1.tcl build/xschem/int1_cap.spice build/xschem/int1_sw.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; done
 
 # Compile the sequencer for the benches, one half length each
 sequencers: $(SEQUENCERS)
@@ -24,6 +36,7 @@ build/sim/channel_sequencer_%: rtl/sequencer.sv benches/channel_sequencer.sv
 
 test: all
 	tclsh tests/run.tcl
+	signoff run signoff/int1.toml
 	signoff run signoff/todzero.toml
 
 signoff: all
@@ -67,3 +80,7 @@ review-runs: all
 
 clean:
 	rm -rf build
+
+# Picture of the drawn first integrator for the docs
+doc/int1_layout.png: $(LAYOUTS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $@

@@ -395,37 +395,6 @@ C {lab_pin.sym} 2360 2130 0 1 {name=l254 lab=OON}
 C {lab_pin.sym} 2360 2100 0 1 {name=l255 lab=VDDA}
 C {lab_pin.sym} 2320 2100 0 0 {name=l256 lab=SETTLEB}
 T {outputs together, CMFB sets level} 2320 2150 0 0 0.15 0.15 {}
-T {estimated wire loads} 0 2340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2820 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 2790 0 0 {name=l257 lab=SUMP}
-C {lab_pin.sym} 0 2850 0 0 {name=l258 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 2820 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 160 2790 0 0 {name=l259 lab=SUMN}
-C {lab_pin.sym} 160 2850 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 2820 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 320 2790 0 0 {name=l261 lab=TOPP}
-C {lab_pin.sym} 320 2850 0 0 {name=l262 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 2820 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 2790 0 0 {name=l263 lab=TOPN}
-C {lab_pin.sym} 480 2850 0 0 {name=l264 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 2820 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 2790 0 0 {name=l265 lab=CSBP}
-C {lab_pin.sym} 640 2850 0 0 {name=l266 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2820 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 2790 0 0 {name=l267 lab=CSBN}
-C {lab_pin.sym} 800 2850 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 2820 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 2790 0 0 {name=l269 lab=CRBP}
-C {lab_pin.sym} 960 2850 0 0 {name=l270 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 2820 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1120 2790 0 0 {name=l271 lab=CRBN}
-C {lab_pin.sym} 1120 2850 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 2820 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 2790 0 0 {name=l273 lab=V1P}
-C {lab_pin.sym} 1280 2850 0 0 {name=l274 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 2820 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1440 2790 0 0 {name=l275 lab=V1N}
-C {lab_pin.sym} 1440 2850 0 0 {name=l276 lab=VSS}
 T {summing and top-plate nets run across the array} 0 2880 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}

@@ -42,7 +42,6 @@ T {sense cap, 100 fF} 3180 850 0 0 0.15 0.15 {}
 T {sense cap, 100 fF} 3380 850 0 0 0.15 0.15 {}
 T {reset cap, 100 fF} 3580 850 0 0 0.15 0.15 {}
 T {reset cap, 100 fF} 3780 850 0 0 0.15 0.15 {}
-T {wire load} 3180 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
@@ -210,24 +209,6 @@ C {lab_pin.sym} 3600 830 0 0 {name=l130 lab=BOTP}
 C {sg13g2_pr/cap_cmim.sym} 3800 800 0 0 {name=CR2 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 770 0 0 {name=l131 lab=TOPN}
 C {lab_pin.sym} 3800 830 0 0 {name=l132 lab=BOTN}
-C {sg13g2_pr/cap_cpara.sym} 3200 400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3200 370 0 0 {name=l133 lab=FOLDP}
-C {lab_pin.sym} 3200 430 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3360 400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3360 370 0 0 {name=l135 lab=FOLDN}
-C {lab_pin.sym} 3360 430 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3520 400 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3520 370 0 0 {name=l137 lab=OUTP}
-C {lab_pin.sym} 3520 430 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3680 400 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3680 370 0 0 {name=l139 lab=OUTN}
-C {lab_pin.sym} 3680 430 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3840 400 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3840 370 0 0 {name=l141 lab=CMFB}
-C {lab_pin.sym} 3840 430 0 0 {name=l142 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4000 400 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4000 370 0 0 {name=l143 lab=TAIL}
-C {lab_pin.sym} 4000 430 0 0 {name=l144 lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=IB}
