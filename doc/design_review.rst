@@ -17,9 +17,9 @@ DR3    serious   Gain 24 put the first stage at 96% of its reference, with V2  R
 DR4    serious   Offset storage in unity feedback on the Cs array needs about  Correlated double sampling with a holding capacitor,          ``amp_ota_ac`` in both phase configurations at every corner;
                  600 uS of second-stage gm, and a separate storage capacitor   feedback factor near 1/(G+1) in both phases.                  noise and gain benches.
                  adds 9 uV rms.
-DR5    serious   A level shifter sized at ss_cold fails at ss, 3.6 V, -40 C,   Shifter with strong pull-downs and current-limited pull-ups,  ``make crossings``: every shifter flips at ss, 3.6 V, -40 C
-                 VDDL 1.08 V, inside the battery range.                        sized at that crossing.                                       (worst delay 12.2 ns); the channel bench drives the shifters at
-                                                                                                                                             every corner in CI.
+DR5    serious   A level shifter sized at ss_cold fails at ss, 3.6 V, -40 C,   Shifter with strong pull-downs and current-limited pull-ups,  ``make crossings`` (``doc/crossings.rst``): every shifter
+                 VDDL 1.08 V, inside the battery range.                        sized at that crossing.                                       flips at all four crossings, worst delay 12.2 ns at ss, 3.6 V,
+                                                                                                                                             -40 C; the channel bench drives the shifters at every corner.
 DR6    serious   After power-down the amplifier OTA sits at ground and stores  Every OTA input held at VCM and its outputs shorted during    Channel bench from a supply ramp and PD at every corner in CI;
                  -VCM as its offset at ss_cold.                                eight settling cycles (SETTLE).                               ``amp_wake`` at ss_cold from clamped ground nodes (gain 20.000
                                                                                                                                              after settling).
@@ -41,8 +41,9 @@ DR14   serious   The calibrated zero code reads 0 for any offset, because the  T
                  model had one residue for two input paths.                    apart.                                                        open.
 DR15   serious   OTA outputs tied to VCM (1.9 MOhm) during settling move it    Each OTA's outputs are shorted together during settling and   Offset bench prints ``vcm_settle_v`` at every corner with ten
                  by 0.38 V.                                                    nothing draws DC current from VCM.                            seeds.
-DR16   serious   RST1 was already high in the phase 2 where Cs2 samples the    The clock generator closes the reset switches in phase 1      ``clocks`` at tt (``r1_in_phase2_v`` = 49 uV); channel bench
-                 last V1.                                                      only.                                                         against the ideal code.
+DR16   serious   RST1 was already high in the phase 2 where Cs2 samples the    The clock generator closes the reset switches in phase 1      Row ``reset_phase1_only`` on ``clocks`` at every corner (42 to
+                 last V1.                                                      only.                                                         49 uV, limit 10 mV), planted fault ``rst1_ungated``; channel
+                                                                                                                                             bench against the ideal code.
 DR17   serious   Without noise, one conversion keeps 1.9 LSB of quantisation   Comparator 2's decision on the final V2 is counted.           ``ideal_quantisation`` at each gain (within 1.3 LSB). INL row
                  error.                                                                                                                      open (model).
 DR18   moderate  The offset figure divided by 16 cycles while 14 integrated.   Divide by the integrations that take place (12 with halves    ``offset_known`` and ``offset_log``.

@@ -28,6 +28,7 @@ ls_up, ls_down and clk_gen
 - The operating point of the clock bench failed with "timestep too small" on the cross-coupled shifters and latches. The bench ramps VDDA and VDDL from 0 V, so the start is the trivial state.
 - "timestep too small" also appeared at a buffer input driven through 1 kOhm with only gate capacitance on it. Each buffer input in the benches carries 10 fF of wire load.
 - In an early crossing bench, the REV buffer's input net was named like the REVI output and shorted to it. Buffer inputs are now named in_NAME.
+- The clocks bench ran a fourth cycle only to average the supply current. The current is now averaged over 105 to 155 us and the run stops at 160 us, which cut a run at tt from 62 to 47 CPU seconds and left every timing figure unchanged.
 - The clock bench read R1 after the reset cycle only up to the end of the following phase 2, so a glitch at the start of the next phase 1 would have passed. The window now runs to the end of that phase 1 (42 uV at tt).
 - A clock generator with one slow NOR per phase and the delayed copies a few ns behind the phases cut the time points of each clock edge to 0.55 of the present design at tt, but it gives 18 ns of non-overlap at tt and 4.4 ns from P1 to P1D at ss, 3.6 V, against the 50 ns and 30 ns of the timing plan. It was not adopted.
 
@@ -71,3 +72,13 @@ Channel and offset benches
 - The channel bench at tt needs 107 CPU minutes (a `signoff sim` run at tt with the 240-minute time-out that `make channel` sets, 110 minutes on one core while CI ran beside it), so CI cuts it off at 60 minutes and the whole-channel rows stay open.
 - channel_tt, attempt 1: that run gave code 3590 against the ideal 3577, an error of 13 LSB against the 12 LSB limit. The bridge conversion's D is 461, exactly the ideal one. The whole error comes from the shorted-input conversion, whose Doff is -3 (-2 and -1 in the two halves) where the ideal modulator gives +1. With a zero input every other decision of the ideal modulator is an exact tie, and `scripts/ideal_code.tcl` counts a tie as +1, while the comparator's 1% wider M2 on the INN side resolves a tie as -1 (D low for INP = INN at tt in a single-comparator run). A diagnostic channel run with the wider device on the INP side, stopped after the shorted-input conversion, gave Doff = -3 again (0 and -3 in the halves), so the tie rule only moves decisions between the halves. The cause of the four steps is not found. The offset bench, which covers the amplifier and integrator 1, reads about 0.1 uV, so integrator 2, comparator 2 and the final decision come next.
 - Offset runs in CI: 16 of the 30 runs stopped with "timestep too small" exactly at a cycle boundary, where P2 falls. The same tt sample ran to the end in a run whose netlist listed the ZP and ZN wire loads in another order, so round-off decides which sample stops. ngspice names node inp in every case, which is the first node of the deck and not necessarily the failing one.
+
+First integrator layout
+-----------------------
+
+- The first drawn cut gave offset_uv = -79 uV at tt (offset bench on the extracted int_ota, int1_cap and int1_sw, no mismatch), against -0.1 uV on the schematic. Runs with one drawn cell at a time gave 0.5 uV for int_ota, whose asymmetry the chopper cancels, 16 uV for int1_sw and -135 uV for int1_cap. The capacitor array ran one Metal4 track a net under every row of plates, about 2 mm of track a net, so neighbouring nets coupled by up to 0.5 pF and unequally between the P and N sides. The array now has one top-plate net and at most two bottom-plate runs in each column. Each run leaves the array at one end on a Metal3 riser to a Metal4 bus outside the dummy ring, and the P and N halves of a bus share one line.
+- In that column array, Cref picked up 6.9 fF from its bottom plate to TOPP, 4.5 fF more than its own units carry (3% of Cref, a gain error of that size). Dummy units shorted to TOPP sat beside the Cref plates. Cref now sits in a column of five Cs under four Cref at the center line, beside Cs plates and its own mirror only, and the G24 unit sits at the outer edge above empty slots joined to the VSS ring. The extra coupling is now 0.4 fF on Cref and 0.3 fF on the G24 unit.
+- int1_sw placed its devices in netlist order, so a top-plate switch stood next to a reference switch. The CRBP to SUMN coupling was 2.05 fF against 0.22 fF for CRBN to SUMP. Each row is now mirrored about its center, P devices on the left and their partners on the right, with the decision logic and the reference switches at the outer edges behind a dummy, and the channel lines are nested around the middle so that each line of one side has the mirror of its neighbours beside its partner. The reference nodes now couple to every summing and top-plate node by 0.16 to 0.23 fF, equal on both sides. With all three cells drawn the offset bench gives 14.7 uV at tt without mismatch.
+- The dummy units' top plates did not connect in LVS. A TopVia1 area of 0.6 um yields no cut, because Magic places 0.42 um cuts 0.1 um inside the area. The areas are 0.62 um.
+- KLayout reported M5.f at the empty slots of the outer columns: Metal5 wider than 5 um with more than 10 um of parallel run needs 0.6 um of space. The VSS fill keeps 0.6 um from the next column.
+
