@@ -2,11 +2,15 @@
 .param cs=34p cfb=1.4p cload1=2.4p cload2=4.4p lbig=1e9 cbig=1
 vdd vdda 0 {vdd}
 vss vss 0 0
-vcm vcm 0 {vdd/2}
 
-* feed each OTA its own bias current
-ib1 vdda ib1 1u
-ib2 vdda ib2 1u
+* bias and VCM from the bias generator
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+xbias vdda vss pd pdb vcm ibs1 ibs2 ib3 ib4 bias_gen
+vib1 ibs1 ib1 0
+vib2 ibs2 ib2 0
+xd3 ib3 ib3 vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
+xd4 ib4 ib4 vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 * hold the CMFB in its sensing phase
 vp1 p1 0 0
@@ -58,14 +62,15 @@ rh2 hold2 x2.ctrl 1e10
 
 * start from the intended state
 * Unity DC feedback also admits a latched state with all four nodes at ground.
-.nodeset v(outp1)=1.5 v(outn1)=1.5 v(inp1)=1.5 v(inn1)=1.5 v(sump1)=1.5 v(sumn1)=1.5
-.nodeset v(outp2)=1.5 v(outn2)=1.5 v(inp2)=1.5 v(inn2)=1.5 v(sump2)=1.5 v(sumn2)=1.5
+.nodeset v(outp1)={vdd/2} v(outn1)={vdd/2} v(inp1)={vdd/2} v(inn1)={vdd/2} v(sump1)={vdd/2} v(sumn1)={vdd/2}
+.nodeset v(outp2)={vdd/2} v(outn2)={vdd/2} v(inp2)={vdd/2} v(inn2)={vdd/2} v(sump2)={vdd/2} v(sumn2)={vdd/2}
 
 .control
 set num_threads=1
 op
-let idd_ua = -i(vdd)*1e6/2
-echo "idd_per_ota_ua = $&idd_ua"
+let ib_ua = i(vib1)*1e6
+let idd_ua = -i(vdd)*1e6
+print ib_ua idd_ua v(vcm)
 ac dec 40 1 1e9
 let t1 = -(v(sump1)-v(sumn1))/(v(inp1)-v(inn1))
 let t2 = -(v(sump2)-v(sumn2))/(v(inp2)-v(inn2))

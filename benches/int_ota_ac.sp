@@ -30,27 +30,45 @@ xsw2 vdda vss vcm aop aon refp refn lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo
 + tpb tnb csbpb csbnb crbpb crbnb cxbpb cxbnb spb snb v1pb v1nb gpb gnb outpb outnb int1_sw
 xcap2 tpb tnb csbpb csbnb crbpb crbnb cxbpb cxbnb spb snb v1pb v1nb vss int1_cap
 
-* comparator 1 in reset and Cs2 sampling V1 load each output
+* comparator 1 on V1: reset in phase 1, strobed through phase 2
 xcmpa vdda vss v1pa v1na lo lo da dba comp
-xcmpb vdda vss v1pb v1nb lo lo db dbb comp
-xc2a vcm vcm v1pa v1na vss vss vss vss vss vss vss vss vss int2_cap
-xc2b vcm vcm v1pb v1nb vss vss vss vss vss vss vss vss vss int2_cap
+xcmpb vdda vss v1pb v1nb hi lo db dbb comp
 
-* servo the held CMFB nodes
-* The sense node floats at DC; this sets it where the clocked loop settles,
-* bias diode + (output CM - VCM). The 1G resistor leaves the differential loop untouched.
+* hold the strobed latch decided
+* The operating point finds the metastable state, which draws about 0.4 mA and
+* would load V1 through the latch gain. The decided latch carries no current here.
+vdecide vdda xcmpb.lp 0
+
+* integrator 2 on V1: transferring in phase 1, Cs2 sampling V1 in phase 2
+* Its summing nodes, OTA and output sit at VCM, which stands in for the virtual ground.
+xsw3 vdda vss vcm v1pa v1na refp refn lo hi hi lo hi lo lo hi lo hi lo hi hi lo lo hi lo hi
++ t2pa t2na csb2pa csb2na crb2pa crb2na cxb2pa cxb2na vcm vcm vcm vcm vcm vcm vcm vcm int2_sw
+xcap3 t2pa t2na csb2pa csb2na crb2pa crb2na cxb2pa cxb2na vcm vcm vcm vcm vss int2_cap
+xsw4 vdda vss vcm v1pb v1nb refp refn hi lo lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi
++ t2pb t2nb csb2pb csb2nb crb2pb crb2nb cxb2pb cxb2nb vcm vcm vcm vcm vcm vcm vcm vcm int2_sw
+xcap4 t2pb t2nb csb2pb csb2nb crb2pb crb2nb cxb2pb cxb2nb vcm vcm vcm vcm vss int2_cap
+
+* hold the CMFB sense nodes with a DC fixture
+* The sense node floats at DC. This fixture stands in for the clocked CMFB and
+* sets it where that loop settles (bias diode plus output CM minus VCM). Through
+* 1 GOhm on about 0.2 pF it acts on the common mode only, below about 1 kHz.
 ecma cmseta 0 vol='v(iba) + (v(outpa) + v(outna))/2 - v(vcm)'
 rcma cmseta xota1.cmfb 1g
 ecmb cmsetb 0 vol='v(ibb) + (v(outpb) + v(outnb))/2 - v(vcm)'
 rcmb cmsetb xota2.cmfb 1g
 
+* close the integrators at DC only
+* A resistor here would load the OTA output, whose own resistance is near 1 GOhm.
+lspa v1pa spa 1e12
+lsna v1na sna 1e12
+lspb v1pb spb 1e12
+lsnb v1nb snb 1e12
+
 * give the floating plates a DC path
-rspa v1pa spa 1g
-rsna v1na sna 1g
-rspb v1pb spb 1g
-rsnb v1nb snb 1g
 rcsba csbpa vcm 1g
 rcrbb crbpb vcm 1g
+rcsb2a csb2pa vcm 1g
+rcrb2b crb2pb vcm 1g
 
 * break each loop at the OTA gates
 vbpa ipa gpa dc 0 ac 0.5
@@ -65,6 +83,8 @@ vbnb inb gnb dc 0 ac -0.5
 set num_threads=1
 op
 print v(outpa) v(outna) v(outpb) v(outnb) v(vcm) v(iba)
+let decide_ua = i(vdecide) * 1e6
+print v(xcmpb.ln) decide_ua
 let idd_ua = -i(vdd) * 1e6
 let ota_idd_ua = i(vota1) * 1e6
 print idd_ua ota_idd_ua
