@@ -7,4 +7,9 @@ rtopp TOP OUTP {5k * (1 - ratio)}
 rbotp OUTP BOT {5k * (1 + ratio)}
 rtopn TOP OUTN {5k * (1 + ratio)}
 rbotn OUTN BOT {5k * (1 - ratio)}
+
+* pad and board capacitance of the bridge nets
+cpadp OUTP 0 2p
+cpadn OUTN 0 2p
+cpadt TOP 0 2p
 .ends

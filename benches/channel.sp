@@ -12,13 +12,15 @@ vlogic vddl 0 {vddl}
 vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio={ratio}
 
-* pad and board capacitance of the bridge nets
-cpadp inp 0 2p
-cpadn inn 0 2p
-cpadt top 0 2p
-
 * bench clock and start
 vclk clk 0 pulse(0 {vddl} 10u 20n 20n {25u - 20n} 50u)
+
+* time points after each clock edge
+* The pulse only adds breakpoints 100 to 250 ns after every CLK edge. Without them a
+* 66 ns step across the first delay stage of the clock generator turned the
+* comparators' solution NaN at -40 C, and the run stopped.
+vpace pace 0 pulse(0 1 10.1u 50n 50n 50n 25u)
+rpace pace 0 1meg
 vreset reset_n 0 pwl(0 0 5u 0 5.02u {vddl})
 vwake wake 0 pwl(0 0 20u 0 20.02u {vddl})
 

@@ -27,11 +27,6 @@ vsup vdda 0 pwl(0 0 10u {vdd})
 vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio=0
 
-* pad and board capacitance of the bridge nets
-cpadp inp 0 2p
-cpadn inn 0 2p
-cpadt top 0 2p
-
 * non-overlapping phases with the clock generator's timing at tt
 * The phases come from sources, not from the clock block, so that the ten
 * mismatch runs at each corner stay short. Each drives its net through 1 kOhm.
@@ -82,6 +77,10 @@ vstb sstb 0 pulse(0 {vdd} {half + early} {edge} {edge} {half - early - edge} {pe
 vforce sforce 0 pulse(0 {vdd} {9 * period + half} {edge} {edge} {period - edge} {8 * period})
 rstb sstb stb 1k
 rforce sforce force 1k
+* Each comparator input carries 10 fF of wire load, as buffer inputs do in the
+* other benches, because 1 kOhm into gate capacitance alone is a stiff node.
+cwstb stb 0 10f
+cwforce force 0 10f
 
 * reversal: the amplifier at the tail's phase 2, the integrators at the next phase 1
 vreva sreva 0 pwl(0 0 {16 * period + half} 0 {16 * period + half + edge} {vdd} {24 * period + half} {vdd} {24 * period + half + edge} 0

@@ -12,6 +12,8 @@ int_ota
 -------
 
 - The operating point of the ac bench failed with every node at NaN. The CMFB node and the integrator inputs have no DC path with P1 held. The bench gives them 1 GOhm paths and a CMFB servo, with nodesets.
+- The loop-gain bench put Cs2 straight on V1 in both configurations, held comparator 1 in reset in both and closed the DC loop through 1 GOhm, which loaded an output of about 1 GOhm. It now has int2_sw and int2_cap in each phase state, a strobed comparator in the holding configuration and 1e12 H DC paths. The integrating unity-gain frequency at ff_hot went from 0.81 to 1.70 MHz, and the bench gives 83.5 dB at ss_cold and 95.0 deg at worst.
+- The strobed comparator latch sat at its metastable point in the operating point and drew 0.41 mA. A 0 V source holds LP at VDDA and carries under 0.1 nA.
 
 amp_ota
 -------
@@ -19,6 +21,8 @@ amp_ota
 - The first operating point of the ac bench had every node at 0 V with the tail off. The unity DC feedback of the fixture also allows an all-ground state. The bench sets nodesets of 1.5 V on the outputs, inputs and summing nodes.
 - The CMFB control node settled at 1.0 V and the outputs collapsed. A 1e15 Ohm fixture resistor was weaker than the solver's minimum conductance. The fixture uses 1e10 Ohm, which puts its corner at about 27 Hz.
 - The OTA GBW was 0.70 MHz against 1.5 MHz. The 8/2 um input pair was not deep enough in weak inversion. The pair is 20/1 um and the Miller capacitor went from 3 pF to 1.35 pF, for 1.41 MHz.
+- The stability bench fed each OTA from an ideal 1 uA source, so amp_ota_pm never saw the bias generator's spread (0.77 uA at ss_cold, 1.47 uA at ff_hot). Both OTAs and VCM now come from bias_gen, and the margin is 80.0, 80.0 and 81.4 deg at tt, ss_cold and ff_hot.
+- Noise was 4.32 uV at gain 16 (tt) against the 3 uV stretch row. The input pair's thermal noise dominates. Doubling the tail current and the Miller capacitors gave 3.83 uV for about 9 uA more a OTA, so it was not adopted.
 
 ls_up, ls_down and clk_gen
 --------------------------
@@ -62,6 +66,7 @@ int1_sw, int2_sw and comp
 Channel and offset benches
 --------------------------
 
+- At ss_cold the channel bench stopped with "timestep too small" 154 ns after a CLK falling edge (135 us in the CI run, 185 to 285 us as netlists changed). The whole solution was NaN at the stop, and inp is only the first node that ngspice checks. A 66 ns step across the threshold crossing of the clock generator's first delay node turned the comparators' solution NaN at -40 C, and the NaN survived every smaller step. With fixed decisions in place of the comparators, or with either half of the comparator alone, the run passed. A pulse source now adds breakpoints 100 to 250 ns after every CLK edge, and the run passes 300 us at ss_cold (777 CPU s, against 829 s to the stop at 285 us). A 50 ns maximum step also passes, at about 1.5 times the cost.
 - The channel bench costs about 45 CPU seconds a clock cycle at tt (1 ms, 20 cycles, took 890 s: 42773 accepted and 15967 rejected time points, 191120 iterations, 77% of it in device evaluation). About 2100 time points fall in each active cycle, nearly all in ten windows of about 3 ns with steps near 20 ps, one for each switching event of the clock block: the CLK shifter, then per phase the first delay stage with P1 or P2 and the second with P1D or P2D. The clock bench alone shows the same ten windows with 90 to 110 points each, so the count is set by the clock generator's sequential events, and the rest of the channel mainly adds cost to each point.
 - Looser step control was tried on 1 ms channel runs and on the clock bench. With an XSPICE device in the circuit ngspice lowers trtol to 1; `set xtrtol=7`, reltol = 3e-4 or 1e-3 (gear or trap), chgtol = 1e-13 or 1e-12, a 1 us supply ramp and KLU all stopped with "timestep too small" during the supply ramp or in the first active cycle. Restoring trtol = 7 after the ramp (stop, `set xtrtol=7`, resume) saved about 10% before it stopped at 385 us. An `option` command between stop and resume does not reach the running analysis. The channel bench keeps gear, reltol = 1e-4 and trtol = 1.
 - The offset bench on the whole channel would have cost about 20 CPU minutes a run, 30 runs for each CI. It drives the amplifier and both integrators from phase sources with the clock generator's timing at tt, without the clock block and sequencer. With the default trtol of 7 it stopped at the first phase edge after the reversal (node inp), so it sets trtol to 1 as the channel does.
@@ -76,6 +81,9 @@ Channel and offset benches
 First integrator layout
 -----------------------
 
+- Offset runs stopped with "timestep too small" 6 ns into a P2 falling edge, which is also the strobe edge of comparator 1. Every node was inside the rails at the last accepted point, and after the stop the solution held NaN in 2770 of its 3147 rows, so the step dies on a non-finite Newton iterate and inp is only the first row that no source holds. A 1 fF capacitor on the excitation net let one stopping sample pass, so only counts over ten seeds can show a fix.
+- Offset attempt with 5 fF on the CMFB capacitor plates of int_ota, which float on junction capacitance between P2 and P1: the first two tt runs on the schematic still stopped.
+- Offset attempt with 2 fF on the 13 comparator nets that had no wire load and 10 fF on the bench's STB and FORCE inputs (1 kOhm into about 3 fF of gate before): 4 of 7 tt runs finished on the schematic. With the drawn first integrator as well, every run that was made finished (see the results). Which of the two changes removed the stops is not isolated.
 - The first drawn cut gave offset_uv = -79 uV at tt (offset bench on the extracted int_ota, int1_cap and int1_sw, no mismatch), against -0.1 uV on the schematic. Runs with one drawn cell at a time gave 0.5 uV for int_ota, whose asymmetry the chopper cancels, 16 uV for int1_sw and -135 uV for int1_cap. The capacitor array ran one Metal4 track a net under every row of plates, about 2 mm of track a net, so neighbouring nets coupled by up to 0.5 pF and unequally between the P and N sides. The array now has one top-plate net and at most two bottom-plate runs in each column. Each run leaves the array at one end on a Metal3 riser to a Metal4 bus outside the dummy ring, and the P and N halves of a bus share one line.
 - In that column array, Cref picked up 6.9 fF from its bottom plate to TOPP, 4.5 fF more than its own units carry (3% of Cref, a gain error of that size). Dummy units shorted to TOPP sat beside the Cref plates. Cref now sits in a column of five Cs under four Cref at the center line, beside Cs plates and its own mirror only, and the G24 unit sits at the outer edge above empty slots joined to the VSS ring. The extra coupling is now 0.4 fF on Cref and 0.3 fF on the G24 unit.
 - int1_sw placed its devices in netlist order, so a top-plate switch stood next to a reference switch. The CRBP to SUMN coupling was 2.05 fF against 0.22 fF for CRBN to SUMP. Each row is now mirrored about its center, P devices on the left and their partners on the right, with the decision logic and the reference switches at the outer edges behind a dummy, and the channel lines are nested around the middle so that each line of one side has the mirror of its neighbours beside its partner. The reference nodes now couple to every summing and top-plate node by 0.16 to 0.23 fF, equal on both sides. With all three cells drawn the offset bench gives 14.7 uV at tt without mismatch.

@@ -256,6 +256,46 @@ C {lab_pin.sym} 320 2430 0 0 {name=l162 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 2400 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 480 2370 0 0 {name=l163 lab=XN}
 C {lab_pin.sym} 480 2430 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 2370 0 0 {name=l165 lab=STBB}
+C {lab_pin.sym} 640 2430 0 0 {name=l166 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 2400 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 0 {name=l167 lab=CLK}
+C {lab_pin.sym} 800 2430 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 2400 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 2370 0 0 {name=l169 lab=TAIL}
+C {lab_pin.sym} 960 2430 0 0 {name=l170 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1120 2400 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1120 2370 0 0 {name=l171 lab=SET}
+C {lab_pin.sym} 1120 2430 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 2400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 0 {name=l173 lab=SETB}
+C {lab_pin.sym} 1280 2430 0 0 {name=l174 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 2400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1440 2370 0 0 {name=l175 lab=CLR}
+C {lab_pin.sym} 1440 2430 0 0 {name=l176 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 2370 0 0 {name=l177 lab=CLRB}
+C {lab_pin.sym} 1600 2430 0 0 {name=l178 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1760 2400 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1760 2370 0 0 {name=l179 lab=FORCEB}
+C {lab_pin.sym} 1760 2430 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 2400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 2370 0 0 {name=l181 lab=Q}
+C {lab_pin.sym} 1920 2430 0 0 {name=l182 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2080 2400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2080 2370 0 0 {name=l183 lab=QB}
+C {lab_pin.sym} 2080 2430 0 0 {name=l184 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2240 2400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2240 2370 0 0 {name=l185 lab=QM1}
+C {lab_pin.sym} 2240 2430 0 0 {name=l186 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 0 {name=l187 lab=QM2}
+C {lab_pin.sym} 2400 2430 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2560 2400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2560 2370 0 0 {name=l189 lab=QBM}
+C {lab_pin.sym} 2560 2430 0 0 {name=l190 lab=VSS}
+T {latch and logic nets, so that no node between off devices floats on junction capacitance alone} 640 2460 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=INP}
