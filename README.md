@@ -43,6 +43,20 @@ Each integrator is a folded-cascode OTA (`int_ota`) with switched-capacitor comm
 
 The clock block (`ls_up`, `clk_gen`, `ls_down`) shifts the 1.2 V sequencer outputs to VDDA and makes non-overlapping phases with delayed bottom-plate copies. REV reaches the amplifier at once and the integrators at the start of the next phase 1, and RST1 and RST2 close the reset switches in phase 1 only. Integrator 2's charge transfer is suppressed in every reset cycle. The bias generator (`bias_gen`) is a constant-gm reference on rppd with a start-up circuit and a power-down, and it makes VCM from a switched rhigh divider with 5 pF of decoupling.
 
+## Layout
+
+The first integrator is drawn. `layout/int1.tcl` places and wires its three leaf cells in Magic with the kit's device generators (`make layout`, GDS under `build/layout/`), and `signoff run signoff/int1.toml` checks them with the kit's KLayout DRC deck and Magic and netgen LVS. Every other configuration simulates these cells as extracted by Magic, with coupling capacitance.
+
+| cell | area | arrangement |
+|---|---|---|
+| int_ota | 5359 um2 | NMOS row and PMOS row facing a channel of one Metal4 line a net; input pair, folding sources and CMFB sinks in ABBA common centroid with dummies at each end; clock lines behind a VSS shield; the four 8.1 um CMFB capacitors beside the PMOS row |
+| int1_cap | 18217 um2 | 9 by 26 unit MIM capacitors (5 um) in a ring of dummies, P side mirrored into N side; one TopMetal1 strap a column, bottom plates joined on Metal5 into at most two runs a column, each leaving on a Metal3 riser to a Metal4 bus outside the ring; Cref at the center line between Cs plates |
+| int1_sw | 5339 um2 | two rows mirrored about their centers, decision logic and reference switches at the outer edges behind a dummy; channel lines nested so that each P line has the mirror of its neighbours beside its N partner |
+
+The array's column pattern is written by `scripts/int1_cap_sch.tcl` into `xschem/int1_cap.sch`, and the layout script reads each unit's place from the instance names of that netlist. Nothing from the reference plates couples to a summing or top-plate node by more than 0.4 fF beyond what its own units carry, because such coupling adds directly to Cref. `doc/int1_layout.png` shows the three cells (`make doc/int1_layout.png`).
+
+![first integrator](doc/int1_layout.png)
+
 ## Conversion
 
 A conversion is 128 cycles of 50 us in two halves of 64. The sequencer changes its outputs at falling CLK edges and samples D1 and D2 at rising edges.
@@ -95,16 +109,18 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, the drawn first integrator, the planted faults and the temperature channel are not built yet. Two transistor rows fail on ngspice convergence, not on a figure: 16 of the 30 mismatch runs of the offset bench (7 at tt, 9 at ss_cold), and the channel run at ss_cold, stop with "timestep too small" at a cycle boundary. Which samples stop changes with the order of the netlist, so round-off decides it, and the cause is not found yet. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because flicker noise of the amplifier's input pair dominates, and the first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes longer than CI gives it. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
+
+The drawn first integrator leaves 11 to 18 uV of offset after cancellation at tt, against -1.1 to +0.4 uV on the schematic, so the layout still has a P/N asymmetry of its own, within the 50 uV limit but at the 15 uV target. VCM sits 14 to 25 mV below its divider value after settling, because the amplifier's CMFB capacitors are switched between its outputs and VCM and draw charge from the 1.9 MOhm source every cycle.
 
 ## Set-up
 
-You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Tcl and the sign-off command `signoff`, which is installed on the design machines. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic, Tcl and the sign-off command `signoff`, which is installed on the design machines and brings its own KLayout and netgen. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
     make channel    # converts the bench bridge at typical and prints the code (about 110 minutes)
-    make test       # runs the script tests, then signoff run signoff/todzero.toml
+    make test       # runs the script tests, then signoff run on signoff/int1.toml and signoff/todzero.toml
 
-`make crossings` runs the clock block at the crossings of the supply and process ranges (see below).
+`make crossings` runs each block's shortest bench where the supply, process and passive ranges cross, outside CI. `doc/crossings.rst` records the runs.
 
 ## Benches
 
@@ -117,7 +133,8 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | gain | amplifier at `{gain}` with its Cs1 load, two bridge imbalances, both REV states | `error_pct` |
 | noise | `.noise` of the amplifier in phase 2 plus the sampled kT/C, averaged over one conversion (an estimate) | `input_uv` |
 | amp_ota_ac | amplifier OTA loop gain in both phase configurations | `pm_deg`, each phase |
-| int_ota_ac | integrator OTA loop gain, integrating and holding, on int1_cap | `dc_gain_db`, `pm_deg` |
+| int_ota_ac | integrator OTA loop gain, integrating and holding, loaded as in the channel by int1_cap, comparator 1 and integrator 2's sampling switches | `dc_gain_db`, `pm_deg` |
+| int1 `int_ota_ac` | the same bench on the drawn cells alone (`benches/int1_ota_ac.sp` includes the undrawn neighbours' schematics as fixtures), in `signoff/int1.toml` | `pm_deg` |
 | bias_start | bias current after a supply ramp and after PD release | `t_start_us` |
 | powerdown | supply current of bias_gen in PD | `idd_na` |
 
@@ -148,7 +165,8 @@ Measured in single runs on one core: channel 107 CPU minutes at tt, about 45 s a
 | spice/ | block and channel levels (`amp`, `int1`, `int2`, `clocks`, `channel`) |
 | rtl/ | `sequencer.sv` |
 | benches/ | ngspice testbenches, the bench bridge and the bench top level of the sequencer |
-| scripts/ | `ideal_code.tcl`, `channel_error.tcl` and `offset_figure.tcl` |
-| signoff/ | configuration, locked limits and the pending list |
+| layout/ | `int1.tcl`, the Magic script that draws the first integrator |
+| scripts/ | `ideal_code.tcl`, `channel_error.tcl`, `offset_figure.tcl`, the capacitor array's schematic writer and the layout picture |
+| signoff/ | configurations (`todzero.toml`, `int1.toml`), locked and staged limits, and the pending list |
 | tests/ | tests of the scripts (`tclsh tests/run.tcl`) |
 | doc/ | design review table and design failures |
