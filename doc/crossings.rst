@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The sign-off corners pair slow devices with the low battery and the cold, and fast devices with the high battery and the heat. A block can still fail where those ranges cross. A level shifter sized at ss_cold, for example, can fail to flip at ss and 3.6 V, where its PMOS pull-ups see the whole battery while its NMOS pull-downs are still driven from 1.08 V (DR5). The crossing runs cover those cases outside CI. Each block's shortest testbench runs once at each of the four cases below, on the schematic netlists with estimated wire loads.
+The sign-off corners pair slow devices with the low battery and the cold, and fast devices with the high battery and the heat. A block can still fail where those ranges cross. A level shifter sized at ss_cold, for example, can fail to flip at ss and 3.6 V, where its PMOS pull-ups see the whole battery while its NMOS pull-downs are still driven from 1.08 V (DR5). The crossing runs cover those cases outside CI. Each block's shortest testbench runs once at each of the four cases below. The drawn first integrator (int_ota, int1_cap, int1_sw) runs as extracted from its layout, every other cell from its schematic with estimated wire loads.
 
 Cases
 -----
@@ -54,12 +54,14 @@ Run every case with::
 
     make crossings
 
-The target runs ``signoff sim benches/crossings.toml BENCH --corner CORNER`` (with ``--at`` for the first two cases) for ``bias_start``, ``amp_ota_ac``, ``int_ota_ac``, ``comp_force``, ``clocks_cross`` and ``clocks``, one run at a time on one core. It takes about 10 CPU minutes. Each run leaves its summary, its CPU time and its ngspice log in ``build/crossings/BENCH.CORNER.log``. The target fails if a run stops or misses a row, and lists those runs at the end.
+The target runs ``signoff sim benches/crossings.toml BENCH --corner CORNER`` (with ``--at`` for the first two cases) for ``bias_start``, ``amp_ota_ac``, ``int_ota_ac``, ``comp_force``, ``clocks_cross`` and ``clocks``, one run at a time on one core. It takes about 9 CPU minutes. Each run leaves its summary, its CPU time and its ngspice log in ``build/crossings/BENCH.CORNER.log``. The target fails if a run stops or misses a row, and lists those runs at the end.
 
 Every figure that a row of ``signoff/todzero.toml`` judges is held to that row's limit, even where the row names fewer corners (``int_ota_gain``). ``benches/crossings.toml`` adds rows for the figures that sign-off judges nowhere else: ``flips`` and the phase timing of ``clocks_cross`` (50 ns of non-overlap, 30 ns from each phase to its delayed copy), and ``forced_ok`` of ``comp_force``. CPU seconds are user and system time of the whole ``signoff sim`` command. On the shared machine they vary by up to a factor of two between runs of the same testbench.
 
 Results
 -------
+
+The last ``make crossings`` run was made on commit 1983a27, with the drawn first integrator and the comparator's added wire loads, while CI ran beside it (9.4 minutes, 8.3 CPU minutes). Every run met its rows. The ``int_ota_ac`` and ``comp_force`` rows below come from it. The other rows come from the run before, on the schematic integrator, and the last run repeated their figures exactly.
 
 .. list-table::
    :header-rows: 1
@@ -121,51 +123,51 @@ Results
      - ``signoff sim benches/crossings.toml amp_ota_ac --corner ff_wcs``
    * - ``int_ota_ac``
      - ss_cold at 3.6 V
-     - ``dc_gain_db`` = 85.7 dB, ``pm_deg`` = 92.8 deg
+     - ``dc_gain_db`` = 84.6 dB, ``pm_deg`` = 93.0 deg
      - pass
-     - 8.1
+     - 13.6
      - ``signoff sim benches/crossings.toml int_ota_ac --corner ss_cold --at vdd=3.6``
    * - ``int_ota_ac``
      - ff_hot at 2.1 V
-     - ``dc_gain_db`` = 78.7 dB, ``pm_deg`` = 102.8 deg
+     - ``dc_gain_db`` = 77.8 dB, ``pm_deg`` = 100.8 deg
      - pass
-     - 3.3
+     - 4.8
      - ``signoff sim benches/crossings.toml int_ota_ac --corner ff_hot --at vdd=2.1``
    * - ``int_ota_ac``
      - ss_bcs
-     - ``dc_gain_db`` = 83.3 dB, ``pm_deg`` = 96.6 deg
+     - ``dc_gain_db`` = 82.3 dB, ``pm_deg`` = 95.9 deg
      - pass
-     - 9.9
+     - 9.2
      - ``signoff sim benches/crossings.toml int_ota_ac --corner ss_bcs``
    * - ``int_ota_ac``
      - ff_wcs
-     - ``dc_gain_db`` = 82.5 dB, ``pm_deg`` = 93.7 deg
+     - ``dc_gain_db`` = 81.5 dB, ``pm_deg`` = 93.7 deg
      - pass
-     - 6.7
+     - 11.6
      - ``signoff sim benches/crossings.toml int_ota_ac --corner ff_wcs``
    * - ``comp_force``
      - ss_cold at 3.6 V
-     - ``forced_ok`` = 1, ``t_force_ns`` = 7.8 ns
+     - ``forced_ok`` = 1, ``t_force_ns`` = 7.9 ns
      - pass
-     - 24.4
+     - 22.8
      - ``signoff sim benches/crossings.toml comp_force --corner ss_cold --at vdd=3.6``
    * - ``comp_force``
      - ff_hot at 2.1 V
-     - ``forced_ok`` = 1, ``t_force_ns`` = 8.9 ns
+     - ``forced_ok`` = 1, ``t_force_ns`` = 9.1 ns
      - pass
-     - 24.3
+     - 25.4
      - ``signoff sim benches/crossings.toml comp_force --corner ff_hot --at vdd=2.1``
    * - ``comp_force``
      - ss_bcs
-     - ``forced_ok`` = 1, ``t_force_ns`` = 8.2 ns
+     - ``forced_ok`` = 1, ``t_force_ns`` = 8.3 ns
      - pass
-     - 21.7
+     - 23.0
      - ``signoff sim benches/crossings.toml comp_force --corner ss_bcs``
    * - ``comp_force``
      - ff_wcs
-     - ``forced_ok`` = 1, ``t_force_ns`` = 7.9 ns
+     - ``forced_ok`` = 1, ``t_force_ns`` = 8.0 ns
      - pass
-     - 21.4
+     - 22.1
      - ``signoff sim benches/crossings.toml comp_force --corner ff_wcs``
    * - ``clocks_cross``
      - ss_cold at 3.6 V
