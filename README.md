@@ -14,26 +14,31 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors and converts in ngspice with the sequencer in the loop. A whole run at typical takes 107 CPU minutes, longer than the 60 minutes that CI gives it, so the whole-channel figures below come from one run of the channel bench at tt with the 240-minute time-out that `make channel` sets, and CI still lists those rows as open. Each figure below comes from a `signoff sim` run of its bench at the corner named, on the schematic (xschem netlists with estimated wire loads), and `make test` repeats every run. Every open row is listed in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 1983a27 (`make test` in a clean clone: `signoff run signoff/todzero.toml` and `signoff/int1.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell; "schematic" means that it holds no drawn cell. A whole channel run takes longer than the 60 minutes that CI gives it, so the whole-channel figures come from one run of the channel bench at tt with the 240-minute time-out that `make channel` sets, made before the integrator was drawn, and CI still lists those rows as open. Every open row is in `signoff/pending`.
 
-| row | limit | figure | corner | bench |
-|---|---|---|---|---|
-| channel_tt | within 12 LSB of the ideal code | 13 LSB (missed), code 3590 against 3577, from the 240-minute run | tt | channel |
-| channel_offset_raw (stretch) | reported | -10 LSB, from the same run | tt | channel |
-| channel | within 20 LSB | 13 LSB at tt from the same run; the ss_cold run stops at 135 us | all | channel |
-| supply_current | at most 60 uA | 23.8 uA, from the same run | tt | channel |
-| offset_cancelled | within 50 uV | -1.5 to +1.3 uV in the 14 of 30 CI mismatch runs that reach the end; the others stop | all | offset |
-| gain_error | within 0.5% | 0.0063% worst, at gain 16 | ss_cold | gain |
-| int_ota_gain | at least 66 dB | 83.5 dB | ss_cold | int_ota_ac |
-| int_ota_pm | at least 55 deg | 89.1 deg, worst of integrating and holding | ss_cold | int_ota_ac |
-| amp_ota_pm | at least 55 deg | 79.0 deg, worse of the two phase configurations | ss_cold | amp_ota_ac |
-| bias_startup | at most 100 us | 1.68 us | ss_cold | bias_start |
-| powerdown_current (stretch) | at most 50 nA | 2.0 nA, bias_gen alone | ff_hot | powerdown |
-| noise (stretch) | at most 3 uV rms | 4.3 uV at gain 16, estimated from .noise (missed) | tt | noise |
-| zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | |
-| logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| offset_cancelled, 10 seeds a corner | within 50 uV | 11.1 to 17.7 uV | 6.8 to 12.0 uV | 17.4 to 23.6 uV | drawn | offset |
+| offset_zero_uv beside it | reported | 11.6 to 17.7 uV | 7.6 to 12.1 uV | 17.0 to 23.4 uV | drawn | offset |
+| channel_tt | within 12 LSB of the ideal code | 13 LSB (missed), code 3590 against 3577, 240-minute run | | | schematic | channel |
+| channel | within 20 LSB | 13 LSB, the same run | open | open | schematic | channel |
+| channel_offset_raw (stretch) | reported | -10 LSB, the same run | | | schematic | channel |
+| supply_current | at most 60 uA | 23.8 uA, the same run | | | schematic | channel |
+| gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
+| int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
+| int_ota_pm | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn | int_ota_ac |
+| int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn cells alone | int1 `int_ota_ac` |
+| amp_ota_pm | at least 55 deg | 80.0 deg | 80.0 deg | 81.4 deg | schematic | amp_ota_ac |
+| bias_startup | at most 100 us | 1.51 us | 1.68 us | 1.47 us | schematic | bias_start |
+| clock_non_overlap | at least 50 ns | 86.9 ns | 148.1 ns | 81.8 ns | schematic | clocks |
+| clock_bottom_plate_delay | at least 30 ns | 61.7 ns | 106.7 ns | 56.0 ns | schematic | clocks |
+| reset_phase1_only | at most 10 mV | 49 uV | 42 uV | 49 uV | schematic | clocks |
+| powerdown_current (stretch) | at most 50 nA | | | 2.0 nA, bias_gen alone | schematic | powerdown |
+| noise (stretch) | at most 3 uV rms | 4.3 uV at gain 16, estimated from .noise (missed) | | | schematic | noise |
+| zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
+| logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset bench without mismatch reads VCM at 1.498 V at the end of settling and -0.23 uV for the shorted input (offset_zero_uv). In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. With a zero input every other decision is an exact tie, and `scripts/ideal_code.tcl` counts a tie as +1 while the comparators' built-in 0.4 mV tie-break resolves it as -1. A diagnostic run with the tie-break moved to the INP side gave Doff = -3 again, split 0 and -3 between the halves instead of -2 and -1, so the tie rule moves decisions between the halves but does not explain the four steps of D (about 3.3 LSB each at halves of 32). Their cause is not found yet.
+The offset bench reads VCM at the end of settling at 1.493 to 1.501 V at tt (1.035 to 1.042 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. Its cause is not found yet, and the run has not been repeated on the drawn integrator. Both planted faults of the drawn integrator and the clock block are caught in CI: `int1_crossed_input` fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -124,7 +129,7 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus c
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/todzero.limits.toml` (tt: 3.0 V, 27 C; ss_cold: 2.1 V, -40 C; ff_hot: 3.6 V, 125 C). All figures come from the xschem schematics with estimated wire loads, since nothing is drawn yet.
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/todzero.limits.toml` (tt: 3.0 V, 27 C; ss_cold: 2.1 V, -40 C; ff_hot: 3.6 V, 125 C). The drawn first integrator (int_ota, int1_cap, int1_sw) is simulated as extracted from its layout, and every other cell from its xschem schematic with estimated wire loads.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -140,22 +145,21 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 
 The channel bench feeds the sequencer through adc_bridge models with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1) with gear integration and reltol = 1e-4: every looser setting that was tried (trtol 7, reltol 3e-4 or 1e-3 with gear or trap, chgtol 1e-13 or 1e-12) stopped with "timestep too small" during the supply ramp or in the first active cycle. The bridge nets carry 2 pF of pad and board capacitance. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
 
-Four more benches back findings of the design review and run outside CI: `clocks` and `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
+The clock bench runs in CI as well, where three rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`). Four more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
 
 | run | figures |
 |---|---|
-| `clocks` at tt | non-overlap 86.9 ns, bottom-plate delay 61.7 ns, R1 in phase 2 at most 49 uV (DR16), 0.85 uA |
 | `clocks_cross` at ss, 3.6 V, -40 C, VDDL 1.08 V | every shifter flips (DR5), worst delay 12.2 ns, non-overlap 68.7 ns, bottom-plate delay 46.3 ns |
 | `clocks_cross` at ff, 2.1 V, 125 C, VDDL 1.32 V | every shifter flips, worst delay 28.3 ns, non-overlap 156.3 ns, bottom-plate delay 113.0 ns |
-| `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), FORCE takes 8.0 ns, release 9.8 ns |
+| `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), FORCE takes 8.1 ns, release 9.9 ns |
 | `amp_wake` at ss_cold | from clamped ground nodes the output common mode is within 6.2 mV after eight settling cycles, gain 20.000 (DR6) |
 | `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal |
 
-`int1_step` ran before the comparator's input pair was made 1% unequal, and `comp_force` ran after.
+`int1_step` ran before the comparator's input pair was made 1% unequal, and `amp_wake` and `int1_step` ran before the first integrator was drawn. Neither has been run again since. `comp_force` ran after the comparator's inner nets got their wire loads.
 
 ## Bench CPU time
 
-Measured in single runs on one core: channel 107 CPU minutes at tt, about 45 s a cycle over 137 cycles, nearly all of it in the ten switching events of the clock block in each cycle, offset 4.8 minutes a run, gain 57 to 73 s, clocks 58 to 82 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 4 to 5 s, noise 3.5 s, bias_start 6.5 s, powerdown 1.8 s, amp_ota_ac 1.2 to 1.7 s. The channel runs set the CI time: with them cut off at 60 minutes, after the offset runs have taken the cores for about 20 minutes, `make test` took 4526 s (75 minutes) on 8 cores in the last CI run, well over the 30 minute aim.
+Measured in single runs on one core, on the shared machine, where the same run can vary by up to a factor of two: channel 107 CPU minutes at tt on the schematic integrator (about 45 s a cycle over 137 cycles, nearly all of it in the ten switching events of the clock block in each cycle), offset on the drawn integrator 340 to 400 s a run at tt and 750 to 790 s at ss_cold (sampled from ps), gain 180 to 195 s for its three gains, clocks 44 to 67 s, clocks_cross 29 to 41 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 5 to 7 s, bias_start 6 to 8 s, noise 4 s, amp_ota_ac 2 s, powerdown 1.8 s. The channel runs and the thirty offset runs set the CI time. In the last CI run (commit 1983a27, 8 cores) `make test` took 5728 s (95 minutes), of which the three channel runs, cut off at 60 minutes each, took the last hour, so CI is well over its 30 minute aim and inside its 120 minute limit.
 
 ## Layout of the sources
 
