@@ -38,7 +38,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset bench reads VCM at the end of settling at 1.493 to 1.501 V at tt (1.035 to 1.042 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. Its cause is not found yet, and the run has not been repeated on the drawn integrator. Both planted faults of the drawn integrator and the clock block are caught in CI: `int1_crossed_input` fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset bench reads VCM at the end of settling at 1.493 to 1.501 V at tt (1.035 to 1.042 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. Its cause is not found yet, and the run has not been repeated on the drawn integrator. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
