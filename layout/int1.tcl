@@ -32,40 +32,28 @@ proc square {layers x y size} {
     }
 }
 
-# Make one device cell per kind and size
-proc device_cell {type w l} {
+# Make one kit cell per device and parameter set, and keep its definition
+proc kit_cell {device args} {
     global cells
-    set key "$type $w $l"
-    if {[info exists cells($key)]} {
-        return $cells($key)
+    set key "$device $args"
+    if {![info exists cells($key)]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$device scratch {*}$args
+        set cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
     }
-    if {$type eq "nmos"} {
-        set sides {topc 1 botc 0}
-    } else {
-        set sides {topc 0 botc 1}
-    }
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_$type scratch w $w l $l nf 1 {*}$sides viasrc 0 viadrn 0 viagate 100
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    set cells($key) $def
-    return $def
+    return $cells($key)
+}
+
+# Transistors have their gate contact on the side that faces the channel
+proc device_cell {type w l} {
+    set sides [expr {$type eq "nmos" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    return [kit_cell sg13_hv_$type w $w l $l nf 1 {*}$sides viasrc 0 viadrn 0 viagate 100]
 }
 
 proc cap_cell {w l} {
-    global cells
-    set key "cap $w $l"
-    if {[info exists cells($key)]} {
-        return $cells($key)
-    }
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim scratch w $w l $l
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    set cells($key) $def
-    return $def
+    return [kit_cell cap_cmim w $w l $l]
 }
 
 proc place {name def x y} {
@@ -91,15 +79,14 @@ proc device_row {row devices x0 y0} {
         set left [expr {$x + $pad / 2.0 + $slot_gap / 2.0}]
         set center [expr {$left + $stub_offset + $half}]
         set strip [expr {$l / 2.0 + 0.19}]
+        set edge $y0
         if {$type eq "nmos"} {
             set cy [expr {$y0 + $w / 2.0}]
-            set edge $y0
             set foot [expr {$y0 - 0.5}]
             set gate_pad [expr {$cy + $w / 2.0 + 0.22}]
             set gate_foot [expr {$gate_pad + 0.6}]
         } else {
             set cy [expr {$y0 - $w / 2.0}]
-            set edge $y0
             set foot [expr {$y0 + 0.5}]
             set gate_pad [expr {$cy - $w / 2.0 - 0.22}]
             set gate_foot [expr {$gate_pad - 0.6}]
@@ -146,7 +133,6 @@ proc stubs {row} {
 
 # Tie a row's bulk strip to its track at the row's left end
 proc tap_strip {row net x1 x2 y} {
-    global track stub_width pad
     if {$row eq "n"} {
         set diff hvpsubdiff
         set contact hvpsc
@@ -211,7 +197,6 @@ proc int_ota {} {
     load int_ota -force
 
     set ports {VDDA VSS IB VCM INP INN OUTP OUTN P1 P1B P2 P2B}
-    set inner {VBP VCN VCP TAIL FOLDN FOLDP SINKN SINKP CMFB TOPP TOPN BOTP BOTN}
 
     # NMOS row: bias, input pair and sinks in common centroid, cascodes, CMFB switches
     set nrow {
@@ -272,18 +257,13 @@ proc int_ota {} {
     # Keep clocks away from the signal pairs, behind a VSS shield
     set pairs {{INP INN} {FOLDN FOLDP} {SINKN SINKP} {OUTN OUTP} {TOPN TOPP} {BOTN BOTP}}
     set lines [concat {P1 P1B P2 P2B VSS} [nest $pairs] {VSS IB VBP VCN VCP TAIL CMFB VCM VDDA}]
-    foreach net [concat $ports $inner] {
-        if {$net ni $lines} {
-            error "int_ota: net $net has no place in the channel"
-        }
-    }
     two_rows int_ota $ports $lines $nrow $prow $caps
 }
 
 # Draw a cell of two device rows around its channel
 # Capacitors, each {name top bottom} of 8.1 um units, sit beside the PMOS row.
 proc two_rows {cell ports lines nrow prow caps} {
-    global terminals track shields nwell_margin pad
+    global terminals track shields nwell_margin pad track_pitch
     set nmax 0
     foreach device $nrow {
         set nmax [expr {max($nmax, [lindex $device 2])}]
@@ -296,7 +276,7 @@ proc two_rows {cell ports lines nrow prow caps} {
     # Rows and channel
     set y_nrow 0
     set channel [expr {$y_nrow + $nmax + 2.0}]
-    set channel_top [expr {$channel + [llength $lines] * 0.7}]
+    set channel_top [expr {$channel + [llength $lines] * $track_pitch}]
     set y_prow [expr {$channel_top + $pmax + 1.5}]
     set xn [device_row n $nrow 2.0 $y_nrow]
     set xp [device_row p $prow 2.0 $y_prow]
@@ -325,9 +305,13 @@ proc two_rows {cell ports lines nrow prow caps} {
 
     # Tracks and stubs
     tracks $lines 0 $xend $channel
+    set nets $ports
     foreach terminal [concat $terminals(n) $terminals(p) $terminals(c)] {
-        if {![info exists track([lindex $terminal 0])]} {
-            error "$cell: net [lindex $terminal 0] has no track"
+        lappend nets [lindex $terminal 0]
+    }
+    foreach net $nets {
+        if {![info exists track($net)]} {
+            error "$cell: net $net has no place in the channel"
         }
     }
     stubs n
@@ -382,7 +366,7 @@ proc mirror_row {devices pairs groups dummy} {
         set partner {}
         foreach other $devices {
             lassign $other oname otype ow ol odrain ogate osource
-            if {$otype eq $type && $ow == $w && $ol == $l && $ogate eq [lindex $mirrored 1]
+            if {$oname ni $used && $otype eq $type && $ow == $w && $ol == $l && $ogate eq [lindex $mirrored 1]
                     && [lsort [list $odrain $osource]] eq [lsort [list [lindex $mirrored 0] [lindex $mirrored 2]]]} {
                 set partner $oname
                 break
@@ -458,7 +442,6 @@ proc int1_sw {} {
     set text [regsub -all {\n\+} [read $netlist] " "]
     close $netlist
     set ports {}
-    set nets {}
     set rows(nmos) {}
     set rows(pmos) {}
     foreach line [split $text \n] {
@@ -466,13 +449,6 @@ proc int1_sw {} {
             set ports $list
         } elseif {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_(nmos|pmos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> name drain gate source type w l]} {
             lappend rows($type) [list $name $type $w $l $drain $gate $source]
-            lappend nets $drain $gate $source
-        }
-    }
-    set inner {}
-    foreach net [lsort -unique $nets] {
-        if {$net ni $ports} {
-            lappend inner $net
         }
     }
 
@@ -481,11 +457,6 @@ proc int1_sw {} {
     set decision_pairs {{D1 D1B} {DPB DNB} {DN DP} {DPM DNM}}
     set pairs {{SUMP SUMN} {TOPP TOPN} {CSBP CSBN} {CRBP CRBN} {CXBP CXBN} {V1P V1N} {OIN OIP} {OOP OON} {AOP AON}}
     set lines [concat $clocks [nest $decision_pairs] VSS [nest $pairs] {VSS VCM REFP REFN VDDA}]
-    foreach net [concat $ports $inner] {
-        if {$net ni $lines} {
-            error "int1_sw: net $net has no place in the channel"
-        }
-    }
 
     # Rows mirrored about the middle
     set groups {MD MRF MSA MTP MRS MCI MCO MST}
@@ -537,6 +508,7 @@ proc int1_cap {} {
         set side [expr {$x < $half ? 1 : -1}]
         set strap_net [lindex $slot(0,$column) 0]
         set run_net {}
+        set bottom_run_end -1
         for {set row 0} {$row < $rows} {incr row} {
             set y [expr {$y0 + $row * $pitch}]
             if {![info exists slot($row,$column)]} {
@@ -554,8 +526,12 @@ proc int1_cap {} {
             lassign $slot($row,$column) top bottom
             if {$top ne $bottom} {
                 place C_R${row}_C$column $unit $x $y
-                if {$row > 0 && $bottom eq $run_net} {
+                set joined [expr {$row > 0 && $bottom eq $run_net}]
+                if {$joined} {
                     rect metal5 [expr {$x - 3.1}] [expr {$y - $pitch + 3.1}] [expr {$x + 3.1}] [expr {$y - 3.1}]
+                }
+                if {$bottom_run_end == $row - 1 && ($row == 0 || $joined)} {
+                    set bottom_run_end $row
                 }
                 set run_net $bottom
             } else {
@@ -574,7 +550,7 @@ proc int1_cap {} {
             set y [expr {$y0 - 4.6}]
             rect metal5 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y0 - 3.1}]
             square {via4 via3} $x $y 0.6
-            lappend exits [list $bottom $x $y down]
+            lappend exits [list $bottom $x $y]
         }
 
         # Leave upwards with the strap and the top run
@@ -583,13 +559,13 @@ proc int1_cap {} {
         rect metal6 [expr {$xs - 0.82}] [expr {$top_row + 2.0}] [expr {$xs + 0.82}] [expr {$y + 0.82}]
         square {via5} $xs $y 1.3
         square {via4 via3} $xs $y 0.6
-        lappend exits [list $strap_net $xs $y up]
+        lappend exits [list $strap_net $xs $y]
         set upper [lindex $slot([expr {$rows - 1}],$column) 1]
-        if {$upper ne $strap_net && $upper ne $bottom} {
+        if {$upper ne $strap_net && $bottom_run_end < $rows - 1} {
             set xr [expr {$x + 1.5 * $side}]
             rect metal5 [expr {$xr - 0.3}] [expr {$top_row + 3.1}] [expr {$xr + 0.3}] $y
             square {via4 via3} $xr $y 0.6
-            lappend exits [list $upper $xr $y up]
+            lappend exits [list $upper $xr $y]
         }
     }
 
@@ -632,7 +608,6 @@ proc int1_cap {} {
             set y [expr {$edge + $direction * (1.2 + $index * $line_pitch)}]
             if {$name eq "VSS"} {
                 rect metal4 [expr {$ring_left - 0.15}] [expr {$y - 0.15}] [expr {$ring_right + 0.15}] [expr {$y + 0.15}]
-                set bus(VSS,$direction,$index) $y
             } else {
                 set bus(${name}P) $y
                 set bus(${name}N) $y
@@ -652,7 +627,7 @@ proc int1_cap {} {
 
     # Risers from the exits to their lines
     foreach exit $exits {
-        lassign $exit net x y direction
+        lassign $exit net x y
         set yl $bus($net)
         rect metal3 [expr {$x - 0.15}] [expr {min($y, $yl)}] [expr {$x + 0.15}] [expr {max($y, $yl)}]
         square via3 $x $yl 0.3
