@@ -57,8 +57,9 @@ xbd2 d2_in d2 vddl 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vddl) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
+save v(vddl) v(top) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
 tran 100n 7m 0 250n
+rusage all
 
 * supply current over the bridge conversion
 * The ZERO conversion reports at the first valid pulse, one cycle into the bridge conversion.
@@ -69,5 +70,15 @@ meas tran bridge_end when v(valid)=$&threshold rise=2
 meas tran isup avg i(vsup) from=$&bridge_start to=$&bridge_end
 let idd_ua = -isup * 1e6
 print idd_ua
+
+* read V2 and the excitation late in each conversion's last phase 2
+* The final strobe has decided by then and integrator 2 still holds.
+let v2 = v(xchannel.v2p) - v(xchannel.v2n)
+let zero_hold = bridge_start - 1u
+let bridge_hold = bridge_end - 1u
+meas tran v2_zero_v find v2 at=$&zero_hold
+meas tran v2_bridge_v find v2 at=$&bridge_hold
+meas tran vexc_v find v(top) at=$&bridge_hold
+print v2_zero_v v2_bridge_v vexc_v
 .endc
 .end

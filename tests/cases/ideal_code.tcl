@@ -68,3 +68,57 @@ foreach arguments {{} {-ratio} {-ratio abc} {-ratio 1e-3 -gain 18} {-ratio 1e-3 
     lassign [run ideal_code.tcl {*}$arguments] status figures
     check "ideal_rejects {$arguments}" {$status != 0 && ![dict exists $figures code]}
 }
+
+# Check that an offset enters both conversions exactly
+# With u = offset x G x 53 / 4 a conversion, D + V2/Vr is u x M whatever
+# the decisions, so -10 uV/V at gain 20 and halves of 32 gives -2.4645.
+lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20 -offset -10e-6] status figures
+check ideal_offset_exact {$status == 0 && abs([dict get $figures doff_exact] + 2.4645) < 1e-9}
+check ideal_offset_bridge {abs([dict get $figures d_exact] - (1.875e-3 - 10e-6) * 20 * 53 / 4.0 * 930) < 1e-9}
+lassign [run ideal_code.tcl -ratio 0 -half 32 -gain 20 -offset 10e-6] status figures
+check ideal_offset_sign {$status == 0 && abs([dict get $figures doff_exact] - 2.4645) < 1e-9}
+
+# Check that a gain error scales the bridge input and not the shorted one
+lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20 -gain_error 0.002] status figures
+check ideal_gain_error {$status == 0 && abs([dict get $figures d_exact] - 1.875e-3 * 1.002 * 20 * 53 / 4.0 * 930) < 1e-9 && [dict get $figures doff_exact] == 0.0}
+
+# Check that comparator offsets move decisions but not D + V2/Vr
+# Offsets of 0.05 Vr change no decision at this input, 0.3 Vr do.
+lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20 -comp1 0.3 -comp2 -0.3] status moved
+lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20] status plain
+check ideal_comparator_exact {abs([dict get $moved d_exact] - [dict get $plain d_exact]) < 1e-9}
+check ideal_comparator_moves {[dict get $moved d] != [dict get $plain d] && [dict get $moved v2_vr] != [dict get $plain v2_vr]}
+
+# Check that the offset alone moves the calibrated code by one step at most
+# The input-referred offset runs to 15 uV/V each way at gain 20, halves of 32.
+lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20] status base
+set step [dict get $base step_lsb]
+set worst 0
+for {set tenth -150} {$tenth <= 150} {incr tenth 5} {
+    lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20 -offset [expr {$tenth * 1e-7}]] status figures
+    set steps [expr {round(([dict get $figures code] - [dict get $base code]) / $step)}]
+    set worst [expr {max($worst, abs($steps))}]
+}
+puts "offset sweep to 15 uV/V at gain 20: at most $worst step of $step LSB"
+check ideal_offset_one_step {$worst <= 1}
+
+# Sweep offset, gain error and comparator offsets together and print the steps
+set found [dict create]
+foreach offset {-15e-6 -7.5e-6 0 7.5e-6 15e-6} {
+    foreach gain_error {-0.002 0 0.002} {
+        foreach comparator {-0.3 -0.05 0 0.05 0.3} {
+            lassign [run ideal_code.tcl -ratio 1.875e-3 -half 32 -gain 20 -offset $offset -gain_error $gain_error \
+                -comp1 $comparator -comp2 [expr {-$comparator}]] status figures
+            set steps [expr {round(([dict get $figures code] - [dict get $base code]) / $step)}]
+            dict incr found $steps
+        }
+    }
+}
+puts "steps found over offset, gain error and comparator offsets: [lsort -stride 2 -integer [dict get $found]]"
+check ideal_step_sweep_ran {[tcl::mathop::+ {*}[dict values $found]] == 75}
+
+# Check that bad offsets fail
+foreach arguments {{-ratio 0 -offset abc} {-ratio 0 -gain_error 1/0} {-ratio 0 -comp1 x} {-ratio 0 -comp2}} {
+    lassign [run ideal_code.tcl {*}$arguments] status figures
+    check "ideal_rejects {$arguments}" {$status != 0 && ![dict exists $figures code]}
+}
