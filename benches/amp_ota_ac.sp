@@ -93,5 +93,8 @@ let ugf_phase1_mhz = ugf1/1e6
 let ugf_phase2_mhz = ugf2/1e6
 let gbw_mhz = gbw/1e6
 print pm_deg pm_phase1_deg pm_phase2_deg ugf_phase1_mhz ugf_phase2_mhz dc_gain_db gbw_mhz
+
+* record the cost of the run
+rusage all
 .endc
 .end

@@ -125,5 +125,8 @@ print out_cm_start_v cm_cycle2_mv cm_cycle4_mv cm_cycle6_mv
 print vcm_settled_v cm_settled_mv cm_error_mv
 print gain_measured gain_error_pct step_ppm
 print gain_ok
+
+* record the cost of the run
+rusage all
 .endc
 .end

@@ -47,5 +47,8 @@ print t_start_us
 print ib_ua
 print vcm_final
 print idd_ua
+
+* record the cost of the run
+rusage all
 .endc
 .end

@@ -59,7 +59,6 @@ xbd2 d2_in d2 vddl 0 sg13g2_buf_1
 set num_threads=1
 save v(vddl) v(top) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)
 tran 100n 7m 0 250n
-rusage all
 
 * supply current over the bridge conversion
 * The ZERO conversion reports at the first valid pulse, one cycle into the bridge conversion.
@@ -80,5 +79,8 @@ meas tran v2_zero_v find v2 at=$&zero_hold
 meas tran v2_bridge_v find v2 at=$&bridge_hold
 meas tran vexc_v find v(top) at=$&bridge_hold
 print v2_zero_v v2_bridge_v vexc_v
+
+* record the cost of the run
+rusage all
 .endc
 .end

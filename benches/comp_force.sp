@@ -74,5 +74,8 @@ let idd_eval_na = -mean(isup[18000,19900]) * 1e9
 print forced_ok
 print idd_reset_na
 print idd_eval_na
+
+* record the cost of the run
+rusage all
 .endc
 .end

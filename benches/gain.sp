@@ -127,5 +127,8 @@ let offset_rev1_mv = 1e3 * ($out7_1 + $out7_-1) / 2
 print gain0 gain1 settle_ppm reversal_ppm offset_rev0_mv offset_rev1_mv
 print error_rev0_pct error_rev1_pct
 print error_pct
+
+* record the cost of the run
+rusage all
 .endc
 .end

@@ -146,5 +146,8 @@ let idd_ua = -mean(isup[30000,32499]) * 1e6
 let vcm_end = mean(vcmlin[30000,32499])
 print idd_ua
 print vcm_end
+
+* record the cost of the run
+rusage all
 .endc
 .end

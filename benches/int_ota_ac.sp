@@ -103,5 +103,8 @@ let pm_int_deg = 180 + phase_int * 180 / pi
 let pm_hold_deg = 180 + phase_hold * 180 / pi
 let pm_deg = min(pm_int_deg, pm_hold_deg)
 print dc_gain_db unity_int_hz pm_int_deg unity_hold_hz pm_hold_deg pm_deg
+
+* record the cost of the run
+rusage all
 .endc
 .end

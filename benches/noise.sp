@@ -130,5 +130,8 @@ if $input_24 > input_uv
   let input_uv = $input_24
 end
 print input_uv
+
+* record the cost of the run
+rusage all
 .endc
 .end

@@ -23,5 +23,8 @@ tran 100n 200u
 meas tran isup avg i(vsup) from=150u to=200u
 let idd_na = -isup * 1e9
 print idd_na
+
+* record the cost of the run
+rusage all
 .endc
 .end
