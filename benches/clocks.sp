@@ -108,8 +108,9 @@ xld2 d2l d2 vddl 0 sg13g2_buf_1
 .control
 set num_threads=1
 save vdda vsup#branch clk p1 p1b p2 p2b p1d p1db p2d p2db i2p1 i2p1b i2p1d i2p1db stb
-+ reva revi r1 r2 d1 d2
++ reva revi r1 r1b r2 r2b d1 d2
 tran 10n 160u 0 50n
+rusage all
 echo "clocks: transient done"
 
 * set the mid-rail threshold
@@ -118,55 +119,82 @@ let half = vdda_v/2
 let lo = vdda_v/10
 let hi = vdda_v*9/10
 
-* phase 1 to phase 2 at the falling CLK edge of cycle 2
+* phase 1 to phase 2 at the falling CLK edge in which RST2 ends
+* Every copy of a phase counts, both polarities, gated copies included.
 let tf = 130u
 meas tran a_p1 when v(p1)=$&half fall=1 td=$&tf
-meas tran a_p1d when v(p1d)=$&half fall=1 td=$&tf
-meas tran a_i2 when v(i2p1)=$&half fall=1 td=$&tf
-meas tran a_i2d when v(i2p1d)=$&half fall=1 td=$&tf
 meas tran a_p1b when v(p1b)=$&half rise=1 td=$&tf
+meas tran a_p1d when v(p1d)=$&half fall=1 td=$&tf
 meas tran a_p1db when v(p1db)=$&half rise=1 td=$&tf
+meas tran a_i2 when v(i2p1)=$&half fall=1 td=$&tf
 meas tran a_i2b when v(i2p1b)=$&half rise=1 td=$&tf
+meas tran a_i2d when v(i2p1d)=$&half fall=1 td=$&tf
 meas tran a_i2db when v(i2p1db)=$&half rise=1 td=$&tf
+meas tran a_r2 when v(r2)=$&half fall=1 td=$&tf
+meas tran a_r2b when v(r2b)=$&half rise=1 td=$&tf
 meas tran a_p2 when v(p2)=$&half rise=1 td=$&tf
-meas tran a_p2d when v(p2d)=$&half rise=1 td=$&tf
-meas tran a_stb when v(stb)=$&half rise=1 td=$&tf
 meas tran a_p2b when v(p2b)=$&half fall=1 td=$&tf
+meas tran a_p2d when v(p2d)=$&half rise=1 td=$&tf
 meas tran a_p2db when v(p2db)=$&half fall=1 td=$&tf
+meas tran a_stb when v(stb)=$&half rise=1 td=$&tf
 
-* phase 2 to phase 1 at the rising CLK edge of cycle 3
-let tr = 155u
+* phase 2 to phase 1 at the rising CLK edge in which R2 closes and I2P1 runs
+let tr = 105u
 meas tran b_p2 when v(p2)=$&half fall=1 td=$&tr
-meas tran b_p2d when v(p2d)=$&half fall=1 td=$&tr
-meas tran b_stb when v(stb)=$&half fall=1 td=$&tr
 meas tran b_p2b when v(p2b)=$&half rise=1 td=$&tr
+meas tran b_p2d when v(p2d)=$&half fall=1 td=$&tr
 meas tran b_p2db when v(p2db)=$&half rise=1 td=$&tr
+meas tran b_stb when v(stb)=$&half fall=1 td=$&tr
 meas tran b_p1 when v(p1)=$&half rise=1 td=$&tr
-meas tran b_p1d when v(p1d)=$&half rise=1 td=$&tr
-meas tran b_i2 when v(i2p1)=$&half rise=1 td=$&tr
-meas tran b_i2d when v(i2p1d)=$&half rise=1 td=$&tr
 meas tran b_p1b when v(p1b)=$&half fall=1 td=$&tr
+meas tran b_p1d when v(p1d)=$&half rise=1 td=$&tr
 meas tran b_p1db when v(p1db)=$&half fall=1 td=$&tr
+meas tran b_i2 when v(i2p1)=$&half rise=1 td=$&tr
 meas tran b_i2b when v(i2p1b)=$&half fall=1 td=$&tr
+meas tran b_i2d when v(i2p1d)=$&half rise=1 td=$&tr
 meas tran b_i2db when v(i2p1db)=$&half fall=1 td=$&tr
+meas tran b_r2 when v(r2)=$&half rise=1 td=$&tr
+meas tran b_r2b when v(r2b)=$&half fall=1 td=$&tr
 
-* gaps between the last switch of one phase and the first of the next
-let gap12 = min(min(a_p2, a_p2d), a_stb) - max(max(a_p1, a_p1d), max(a_i2, a_i2d))
-let gap12b = min(a_p2b, a_p2db) - max(max(a_p1b, a_p1db), max(a_i2b, a_i2db))
-let gap21 = min(min(b_p1, b_p1d), min(b_i2, b_i2d)) - max(max(b_p2, b_p2d), b_stb)
-let gap21b = min(min(b_p1b, b_p1db), min(b_i2b, b_i2db)) - max(b_p2b, b_p2db)
-let non_overlap_ns = min(min(gap12, gap12b), min(gap21, gap21b))*1e9
-print gap12 gap12b gap21 gap21b
+* R1 closes at the rising edge at 55 us and opens at the falling edge at 80 us
+let tr1 = 55u
+meas tran c_p2 when v(p2)=$&half fall=1 td=$&tr1
+meas tran c_p2b when v(p2b)=$&half rise=1 td=$&tr1
+meas tran c_p2d when v(p2d)=$&half fall=1 td=$&tr1
+meas tran c_p2db when v(p2db)=$&half rise=1 td=$&tr1
+meas tran c_stb when v(stb)=$&half fall=1 td=$&tr1
+* Search R1 from the rise of RST1 on, so that an early R1 gives a negative gap.
+meas tran c_r1 when v(r1)=$&half rise=1 td=30u
+meas tran c_r1b when v(r1b)=$&half fall=1 td=30u
+let tf1 = 80u
+meas tran d_r1 when v(r1)=$&half fall=1 td=$&tf1
+meas tran d_r1b when v(r1b)=$&half rise=1 td=$&tf1
+meas tran d_p2 when v(p2)=$&half rise=1 td=$&tf1
+meas tran d_p2b when v(p2b)=$&half fall=1 td=$&tf1
+meas tran d_p2d when v(p2d)=$&half rise=1 td=$&tf1
+meas tran d_p2db when v(p2db)=$&half fall=1 td=$&tf1
+meas tran d_stb when v(stb)=$&half rise=1 td=$&tf1
+
+* gaps from the last switch of one phase to open to the first of the next to close
+let open12 = max(max(max(a_p1, a_p1b), max(a_p1d, a_p1db)), max(max(a_i2, a_i2b), max(a_i2d, a_i2db)))
+let open12 = max(open12, max(a_r2, a_r2b))
+let close12 = min(min(min(a_p2, a_p2b), min(a_p2d, a_p2db)), a_stb)
+let gap12 = close12 - open12
+let open21 = max(max(max(b_p2, b_p2b), max(b_p2d, b_p2db)), b_stb)
+let close21 = min(min(min(b_p1, b_p1b), min(b_p1d, b_p1db)), min(min(b_i2, b_i2b), min(b_i2d, b_i2db)))
+let close21 = min(close21, min(b_r2, b_r2b))
+let gap21 = close21 - open21
+let gap21_r1 = min(c_r1, c_r1b) - max(max(max(c_p2, c_p2b), max(c_p2d, c_p2db)), c_stb)
+let gap12_r1 = min(min(min(d_p2, d_p2b), min(d_p2d, d_p2db)), d_stb) - max(d_r1, d_r1b)
+let non_overlap_ns = min(min(gap12, gap21), min(gap12_r1, gap21_r1))*1e9
+print gap12 gap21 gap12_r1 gap21_r1
 print non_overlap_ns
 
-* bottom-plate switches open after the early copies
-let dp1 = a_p1d - a_p1
-let dp1b = a_p1db - a_p1b
-let dpi = a_i2d - a_i2
-let dpib = a_i2db - a_i2b
-let dp2 = b_p2d - b_p2
-let dp2b = b_p2db - b_p2b
-let bottom_plate_delay_ns = min(min(min(dp1, dp1b), min(dpi, dpib)), min(dp2, dp2b))*1e9
+* bottom-plate copies open after the summing-node copies, both polarities
+let dp1 = min(min(a_p1d, a_p1db), min(a_i2d, a_i2db)) - max(max(a_p1, a_p1b), max(a_i2, a_i2b))
+let dp2 = min(b_p2d, b_p2db) - max(b_p2, b_p2b)
+let bottom_plate_delay_ns = min(dp1, dp2)*1e9
+print dp1 dp2
 print bottom_plate_delay_ns
 
 * edges on 1 pF

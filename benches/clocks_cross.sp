@@ -94,8 +94,9 @@ xld2 d2l d2 vddl 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save vdda vddl p1 p2 p1d p2d clk x1.clka x1.clkab pd pda pdab zero zeroa zeroab rev reva revab rst1 x1.rst1a x1.rst1ab rst2 x1.rst2a x1.rst2ab force1 f1 x1.f1b force2 f2 x1.f2b g20 g20a g20ab g24 g24a g24ab settle settlea settleab d1a d2a d1 d2
+save vdda vddl p1 p1b p2 p2b p1d p1db p2d p2db stb clk x1.clka x1.clkab pd pda pdab zero zeroa zeroab rev reva revab rst1 x1.rst1a x1.rst1ab rst2 x1.rst2a x1.rst2ab force1 f1 x1.f1b force2 f2 x1.f2b g20 g20a g20ab g24 g24a g24ab settle settlea settleab d1a d2a d1 d2
 tran 10n 85u 0 50n
+rusage all
 echo "clocks_cross: transient done"
 
 * set the thresholds
@@ -216,15 +217,31 @@ let worst = max(worst, max(d2_tr, d2_tf))
 let worst_delay_ns = worst*1e9
 print flips worst_delay_ns
 
-* measure the phase gaps at this crossing
+* measure the phase gaps at this crossing, both polarities and the strobe
 meas tran a_p1 when v(p1)=$&half fall=1 td=30u
+meas tran a_p1b when v(p1b)=$&half rise=1 td=30u
 meas tran a_p1d when v(p1d)=$&half fall=1 td=30u
+meas tran a_p1db when v(p1db)=$&half rise=1 td=30u
 meas tran a_p2 when v(p2)=$&half rise=1 td=30u
+meas tran a_p2b when v(p2b)=$&half fall=1 td=30u
+meas tran a_p2d when v(p2d)=$&half rise=1 td=30u
+meas tran a_p2db when v(p2db)=$&half fall=1 td=30u
+meas tran a_stb when v(stb)=$&half rise=1 td=30u
 meas tran b_p2 when v(p2)=$&half fall=1 td=55u
+meas tran b_p2b when v(p2b)=$&half rise=1 td=55u
 meas tran b_p2d when v(p2d)=$&half fall=1 td=55u
+meas tran b_p2db when v(p2db)=$&half rise=1 td=55u
+meas tran b_stb when v(stb)=$&half fall=1 td=55u
 meas tran b_p1 when v(p1)=$&half rise=1 td=55u
-let non_overlap_ns = min(a_p2 - a_p1d, b_p1 - b_p2d)*1e9
-let bottom_plate_delay_ns = min(a_p1d - a_p1, b_p2d - b_p2)*1e9
+meas tran b_p1b when v(p1b)=$&half fall=1 td=55u
+meas tran b_p1d when v(p1d)=$&half rise=1 td=55u
+meas tran b_p1db when v(p1db)=$&half fall=1 td=55u
+let gap12 = min(min(min(a_p2, a_p2b), min(a_p2d, a_p2db)), a_stb) - max(max(a_p1, a_p1b), max(a_p1d, a_p1db))
+let gap21 = min(min(b_p1, b_p1b), min(b_p1d, b_p1db)) - max(max(max(b_p2, b_p2b), max(b_p2d, b_p2db)), b_stb)
+let non_overlap_ns = min(gap12, gap21)*1e9
+let dp1 = min(a_p1d, a_p1db) - max(a_p1, a_p1b)
+let dp2 = min(b_p2d, b_p2db) - max(b_p2, b_p2b)
+let bottom_plate_delay_ns = min(dp1, dp2)*1e9
 print non_overlap_ns bottom_plate_delay_ns
 
 shell python3 -c "import os;p=open('/proc/%d/stat'%os.getppid()).read().split(')')[1].split()[1];s=open('/proc/'+p+'/stat').read().split(')')[1].split();print('cpu_s = %.2f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"

@@ -4,12 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {input inverter on VDDL} 0 -180 0 0 0.3 0.3 {}
-T {drives one pull-down gate} -20 50 0 0 0.15 0.15 {}
-T {drives one pull-down gate} 240 50 0 0 0.15 0.15 {}
 T {cross-coupled shifter} 0 620 0 0 0.3 0.3 {}
 T {W 4u beats MP1 at ss, 3.6 V, -40 C, VDDL 1.08 V} -20 850 0 0 0.15 0.15 {}
-T {W 4u beats MP2 at ss, 3.6 V, -40 C, VDDL 1.08 V} 240 850 0 0 0.15 0.15 {}
+T {W 4u beats MP2, source on IN in place of an inverter} 240 850 0 0 0.15 0.15 {}
 T {W/L 1/16 limits the pull-up to a few uA} 500 850 0 0 0.15 0.15 {}
 T {W/L 1/16 limits the pull-up to a few uA} 760 850 0 0 0.15 0.15 {}
 T {output inverters} 0 1420 0 0 0.3 0.3 {}
@@ -20,16 +17,6 @@ T {drives 0.3 pF in tens of ns} 760 1650 0 0 0.15 0.15 {}
 T {wire load} 0 2220 0 0 0.3 0.3 {}
 T {wire load} -20 2450 0 0 0.15 0.15 {}
 T {wire load} 240 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=INB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MPI l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDDL}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=IN}
-C {lab_pin.sym} 280 30 0 1 {name=l7 lab=INB}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VDDL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l9 lab=NB}
 C {lab_pin.sym} -20 800 0 0 {name=l10 lab=IN}
@@ -37,8 +24,8 @@ C {lab_pin.sym} 20 830 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l13 lab=NA}
-C {lab_pin.sym} 240 800 0 0 {name=l14 lab=INB}
-C {lab_pin.sym} 280 830 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 240 800 0 0 {name=l14 lab=VDDL}
+C {lab_pin.sym} 280 830 0 1 {name=l15 lab=IN}
 C {lab_pin.sym} 280 800 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MP1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l17 lab=VDDA}
