@@ -2,7 +2,6 @@
 
 .include "$ROOT/spice/amp.sp"
 .include "$ROOT/spice/int1.sp"
-.include "$ROOT/spice/int2.sp"
 .include "$ROOT/benches/bridge.sp"
 
 * step control
@@ -11,33 +10,49 @@
 .option trtol=1
 
 * cycle timing
-* Cycle n starts at (n + 1) x 50 us. PD falls at 25 us, cycles 0 to 7 settle,
-* cycles 8 to 23 convert with ZERO = 1 and cycles 24 to 39 convert the
-* balanced bridge, in halves of 8 (reset, 6 integrations, tail).
+* Cycle n starts at 60 us + n x 50 us with phase 1, as in the channel bench. PD
+* falls at 35 us, cycles 0 to 7 settle, and two conversions of the balanced
+* bridge in halves of 8 (reset, 6 integrations, tail) follow, at gain 16 in
+* cycles 8 to 23 and at gain 24 in cycles 24 to 39. A shorted-input conversion
+* at gain 16 read within 0.2 uV of the bridge and would take the run past its
+* 6 CPU minutes, so it is left out.
 .param period = 50u
 .param half = 25u
-.param early = 150n
-.param late = 60n
+.param start = 60u
 .param edge = 20n
+.param shift = 10n
+.param open = 130n
+.param late = 62n
+.param close = 277n
+.param revdelay = 193n
+.param fall = {start + half}
 
 * supplies
 * The battery ramps from 0 V, so every OTA starts from ground. The bridge has
-* its own excitation source.
+* its own excitation source and gives the reference at its top and bottom.
 vsup vdda 0 pwl(0 0 10u {vdd})
 vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio=0
 
-* non-overlapping phases with the clock generator's timing at tt
-* The phases come from sources, not from the clock block, so that the ten
-* mismatch runs at each corner stay short. Each drives its net through 1 kOhm.
-vp1 sp1 0 pulse(0 {vdd} {early} {edge} {edge} {half - early - edge} {period})
-vp1b sp1b 0 pulse({vdd} 0 {early} {edge} {edge} {half - early - edge} {period})
-vp1d sp1d 0 pulse(0 {vdd} {early} {edge} {edge} {half - early - edge + late} {period})
-vp1db sp1db 0 pulse({vdd} 0 {early} {edge} {edge} {half - early - edge + late} {period})
-vp2 sp2 0 pulse(0 {vdd} {half + early} {edge} {edge} {half - early - edge} {period})
-vp2b sp2b 0 pulse({vdd} 0 {half + early} {edge} {edge} {half - early - edge} {period})
-vp2d sp2d 0 pulse(0 {vdd} {half + early} {edge} {edge} {half - early - edge + late} {period})
-vp2db sp2db 0 pulse({vdd} 0 {half + early} {edge} {edge} {half - early - edge + late} {period})
+* phases with the clock generator's timing at tt
+* Early copies open 130 ns after a CLK edge and delayed copies 62 ns later, the
+* other phase closes 277 ns after it, and the level-shifted controls follow the
+* edge by 10 ns, as the clock block gives them in a channel run. FORCE must lead
+* the opening of phase 1, as it does there. The clock is held low until the
+* first settling cycle, so phase 2 is on through power-down. Each phase drives
+* its net through 1 kOhm.
+vp1 sp1 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open - edge} {period})
+vp1b sp1b 0 pulse({vdd} 0 {start + close} {edge} {edge} {half - close + open - edge} {period})
+vp1d sp1d 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open + late - edge} {period})
+vp1db sp1db 0 pulse({vdd} 0 {start + close} {edge} {edge} {half - close + open + late - edge} {period})
+vp2c sp2c 0 pulse(0 {vdd} {fall + close} {edge} {edge} {half - close + open - edge} {period})
+vp2 sp2 sp2c pwl(0 0 10u {vdd} {start + open} {vdd} {start + open + edge} 0)
+vp2bc sp2bc 0 pulse({vdd} 0 {fall + close} {edge} {edge} {half - close + open - edge} {period})
+vp2b sp2b sp2bc pwl(0 0 10u {-vdd} {start + open} {-vdd} {start + open + edge} 0)
+vp2dc sp2dc 0 pulse(0 {vdd} {fall + close} {edge} {edge} {half - close + open + late - edge} {period})
+vp2d sp2d sp2dc pwl(0 0 10u {vdd} {start + open + late} {vdd} {start + open + late + edge} 0)
+vp2dbc sp2dbc 0 pulse({vdd} 0 {fall + close} {edge} {edge} {half - close + open + late - edge} {period})
+vp2db sp2db sp2dbc pwl(0 0 10u {-vdd} {start + open + late} {-vdd} {start + open + late + edge} 0)
 rp1 sp1 p1 1k
 rp1b sp1b p1b 1k
 rp1d sp1d p1d 1k
@@ -47,34 +62,16 @@ rp2b sp2b p2b 1k
 rp2d sp2d p2d 1k
 rp2db sp2db p2db 1k
 
-* resets in phase 1 of cycles 8, 16, 24 and 32, integrator 2's in 8 and 24
-vr1 sr1 0 pulse(0 {vdd} {9 * period + early} {edge} {edge} {half - early - edge} {8 * period})
-vr1b sr1b 0 pulse({vdd} 0 {9 * period + early} {edge} {edge} {half - early - edge} {8 * period})
-vr2 sr2 0 pulse(0 {vdd} {9 * period + early} {edge} {edge} {half - early - edge} {16 * period})
-vr2b sr2b 0 pulse({vdd} 0 {9 * period + early} {edge} {edge} {half - early - edge} {16 * period})
+* resets in phase 1 of every eighth cycle from cycle 8
+vr1 sr1 0 pulse(0 {vdd} {start + 8 * period + close} {edge} {edge} {half - close + open - edge} {8 * period})
+vr1b sr1b 0 pulse({vdd} 0 {start + 8 * period + close} {edge} {edge} {half - close + open - edge} {8 * period})
 rr1 sr1 r1 1k
 rr1b sr1b r1b 1k
-rr2 sr2 r2 1k
-rr2b sr2b r2b 1k
 
-* integrator 2 transfers in phase 1 outside the reset cycles
-* A second source in series takes the reset pulse away from phase 1.
-vi2p1a si2p1a 0 pulse(0 {vdd} {early} {edge} {edge} {half - early - edge} {period})
-vi2p1 si2p1 si2p1a pulse(0 {-vdd} {9 * period + early} {edge} {edge} {half - early - edge} {8 * period})
-vi2p1ba si2p1ba 0 pulse({vdd} 0 {early} {edge} {edge} {half - early - edge} {period})
-vi2p1b si2p1b si2p1ba pulse(0 {vdd} {9 * period + early} {edge} {edge} {half - early - edge} {8 * period})
-vi2p1da si2p1da 0 pulse(0 {vdd} {early} {edge} {edge} {half - early - edge + late} {period})
-vi2p1d si2p1d si2p1da pulse(0 {-vdd} {9 * period + early} {edge} {edge} {half - early - edge + late} {8 * period})
-vi2p1dba si2p1dba 0 pulse({vdd} 0 {early} {edge} {edge} {half - early - edge + late} {period})
-vi2p1db si2p1db si2p1dba pulse(0 {vdd} {9 * period + early} {edge} {edge} {half - early - edge + late} {8 * period})
-ri2p1 si2p1 i2p1 1k
-ri2p1b si2p1b i2p1b 1k
-ri2p1d si2p1d i2p1d 1k
-ri2p1db si2p1db i2p1db 1k
-
-* comparator strobe and FORCE1 for the cycle after each reset
-vstb sstb 0 pulse(0 {vdd} {half + early} {edge} {edge} {half - early - edge} {period})
-vforce sforce 0 pulse(0 {vdd} {9 * period + half} {edge} {edge} {period - edge} {8 * period})
+* comparator strobe with phase 2, FORCE1 for the cycle after each reset
+vstbc sstbc 0 pulse(0 {vdd} {fall + close} {edge} {edge} {half - close + open - edge} {period})
+vstb sstb sstbc pwl(0 0 10u {vdd} {start + open} {vdd} {start + open + edge} 0)
+vforce sforce 0 pulse(0 {vdd} {fall + 8 * period + shift} {edge} {edge} {period - edge} {8 * period})
 rstb sstb stb 1k
 rforce sforce force 1k
 * Each comparator input carries 10 fF of wire load, as buffer inputs do in the
@@ -82,72 +79,64 @@ rforce sforce force 1k
 cwstb stb 0 10f
 cwforce force 0 10f
 
-* reversal: the amplifier at the tail's phase 2, the integrators at the next phase 1
-vreva sreva 0 pwl(0 0 {16 * period + half} 0 {16 * period + half + edge} {vdd} {24 * period + half} {vdd} {24 * period + half + edge} 0
-+ {32 * period + half} 0 {32 * period + half + edge} {vdd})
-vrevab srevab 0 pwl(0 {vdd} {16 * period + half} {vdd} {16 * period + half + edge} 0 {24 * period + half} 0 {24 * period + half + edge} {vdd}
-+ {32 * period + half} {vdd} {32 * period + half + edge} 0)
-vrevi srevi 0 pwl(0 0 {17 * period + 75n} 0 {17 * period + 75n + edge} {vdd} {25 * period + 75n} {vdd} {25 * period + 75n + edge} 0
-+ {33 * period + 75n} 0 {33 * period + 75n + edge} {vdd})
-vrevib srevib 0 pwl(0 {vdd} {17 * period + 75n} {vdd} {17 * period + 75n + edge} 0 {25 * period + 75n} 0 {25 * period + 75n + edge} {vdd}
-+ {33 * period + 75n} {vdd} {33 * period + 75n + edge} 0)
+* reversal in the second half of each conversion
+* REV rises at the falling edge of cycles 15 and 31 and falls 8 cycles later.
+* The amplifier takes it at once, the integrator 193 ns after the next rising edge.
+vreva sreva 0 pulse(0 {vdd} {fall + 15 * period + shift} {edge} {edge} {8 * period - edge} {16 * period})
+vrevab srevab 0 pulse({vdd} 0 {fall + 15 * period + shift} {edge} {edge} {8 * period - edge} {16 * period})
+vrevi srevi 0 pulse(0 {vdd} {start + 16 * period + revdelay} {edge} {edge} {8 * period - edge} {16 * period})
+vrevib srevib 0 pulse({vdd} 0 {start + 16 * period + revdelay} {edge} {edge} {8 * period - edge} {16 * period})
 rreva sreva reva 1k
 rrevab srevab revab 1k
 rrevi srevi revi 1k
 rrevib srevib revib 1k
 
-* power-down, settling and the shorted-input conversion
-vpd spd 0 pwl(0 {vdd} {half} {vdd} {half + edge} 0)
-vpdb spdb 0 pwl(0 0 {half} 0 {half + edge} {vdd})
-vsettle ssettle 0 pwl(0 0 {half} 0 {half + edge} {vdd} {8 * period + half} {vdd} {8 * period + half + edge} 0)
-vsettleb ssettleb 0 pwl(0 {vdd} {half} {vdd} {half + edge} 0 {8 * period + half} 0 {8 * period + half + edge} {vdd})
-vzero szero 0 pwl(0 0 {8 * period + half} 0 {8 * period + half + edge} {vdd} {24 * period + half} {vdd} {24 * period + half + edge} 0)
-vzerob szerob 0 pwl(0 {vdd} {8 * period + half} {vdd} {8 * period + half + edge} 0 {24 * period + half} 0 {24 * period + half + edge} {vdd})
+* power-down, settling, input switches and gain
+vpd spd 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0)
+vpdb spdb 0 pwl(0 0 35u 0 {35u + edge} {vdd})
+vsettle ssettle 0 pwl(0 0 35u 0 {35u + edge} {vdd} {fall + 7 * period + shift} {vdd} {fall + 7 * period + shift + edge} 0)
+vsettleb ssettleb 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0 {fall + 7 * period + shift} 0 {fall + 7 * period + shift + edge} {vdd})
+vzero szero 0 0
+vzerob szerob 0 {vdd}
+vg24 sg24 0 pwl(0 0 {fall + 23 * period + shift} 0 {fall + 23 * period + shift + edge} {vdd})
+vg24b sg24b 0 pwl(0 {vdd} {fall + 23 * period + shift} {vdd} {fall + 23 * period + shift + edge} 0)
 rpd spd pd 1k
 rpdb spdb pdb 1k
 rsettle ssettle settle 1k
 rsettleb ssettleb settleb 1k
 rzero szero zero 1k
 rzerob szerob zerob 1k
+rg24 sg24 g24 1k
+rg24b sg24b g24b 1k
 
-* gain 20
-vg20 g20 0 {vdd}
-vg20b g20b 0 0
-vg24 g24 0 0
-vg24b g24b 0 {vdd}
-
-* reference off
-* REFP and REFN both sit at mid-excitation, where either switch of the DAC
-* conducts, so the reference switches still move but carry no charge.
-rrefa top refmid 5k
-rrefb refmid 0 5k
-cpadr refmid 0 2p
-
-* bias, amplifier, integrator 1 with its comparator, integrator 2 as its load
+* bias, amplifier, integrator 1 with its comparator and reference
+* G20 and G24 switch together, since gain 20 is not run. Integrator 2 and
+* comparator 2 are left out because with them the figure moved by 0.05 uV, and
+* the clock block because a gain 20 run with it and them read 1.2 uV lower at
+* 7.8 times the cost.
 xbias vdda 0 pd pdb vcm ibamp ibint1 ibint2 ibspare bias_gen
 xamp vdda 0 ibamp vcm inp inn aop aon p1 p1b p2 p2b p1d p1db p2d p2db
-+ reva revab zero zerob g20 g20b g24 g24b settle settleb amp
-xint1 vdda 0 ibint1 vcm aop aon refmid refmid v1p v1n p1 p1b p2 p2b p1d p1db p2d p2db
++ reva revab zero zerob g24 g24b g24 g24b settle settleb amp
+xint1 vdda 0 ibint1 vcm aop aon top 0 v1p v1n p1 p1b p2 p2b p1d p1db p2d p2db
 + revi revib r1 r1b d1 d1b g24 g24b settle settleb int1
 xcomp1 vdda 0 v1p v1n stb force d1 d1b comp
-xint2 vdda 0 ibint2 vcm v1p v1n refmid refmid v2p v2n p1 p1b p2 p2b i2p1 i2p1b i2p1d i2p1db p2d p2db
-+ revi revib r2 r2b d2 d2b g24 g24b settle settleb int2
-vd2 d2 0 0
-vd2b d2b 0 {vdd}
 
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(vcm)
 tran 100n 2.01m 0 1u
+rusage all
 
-* read VCM at the end of settling and V1 at the end of each half's last integration
-* V1 is read just before the tail cycles 15, 23, 31 and 39, where integrator 2 samples it.
+* read VCM at the end of settling and V1 after each half's sixth integration
+* V1 is read at the end of the cycle before each tail, where integrator 2 takes
+* it. The decisions of the six integrations then add up to zero, so no
+* reference step is left in it.
 let v1 = v(v1p) - v(v1n)
-meas tran vcm_settle_v find v(vcm) at=449u
-meas tran v1_first_zero find v1 at=799u
-meas tran v1_last_zero find v1 at=1199u
-meas tran v1_first_bridge find v1 at=1599u
-meas tran v1_last_bridge find v1 at=1999u
-print vcm_settle_v v1_first_zero v1_last_zero v1_first_bridge v1_last_bridge
+meas tran vcm_settle_v find v(vcm) at=459u
+meas tran v1_first_bridge_g16 find v1 at=809u
+meas tran v1_last_bridge_g16 find v1 at=1209u
+meas tran v1_first_bridge_g24 find v1 at=1609u
+meas tran v1_last_bridge_g24 find v1 at=2009u
+print vcm_settle_v v1_first_bridge_g16 v1_last_bridge_g16 v1_first_bridge_g24 v1_last_bridge_g24
 .endc
 .end

@@ -35,6 +35,12 @@ ls_up, ls_down and clk_gen
 - The clocks bench ran a fourth cycle only to average the supply current. The current is now averaged over 105 to 155 us and the run stops at 160 us, which cut a run at tt from 62 to 47 CPU seconds and left every timing figure unchanged.
 - The clock bench read R1 after the reset cycle only up to the end of the following phase 2, so a glitch at the start of the next phase 1 would have passed. The window now runs to the end of that phase 1 (42 uV at tt).
 - A clock generator with one slow NOR per phase and the delayed copies a few ns behind the phases cut the time points of each clock edge to 0.55 of the present design at tt, but it gives 18 ns of non-overlap at tt and 4.4 ns from P1 to P1D at ss, 3.6 V, against the 50 ns and 30 ns of the timing plan. It was not adopted.
+- The clocks bench took the non-overlap for each polarity on its own and left out the gated copies R1 and R2, so a PMOS gate that opened after the other phase's NMOS gate had closed would have passed. The bench now takes the last opening edge and the first closing edge over every copy of a phase in both polarities, with I2P1, R1, R2 and STB, at the falling edge at 130 us, the rising edge at 105 us (R2 and I2P1 active) and the R1 edges at 55 and 80 us. The bottom-plate delay runs from the last summing-node edge to the first delayed edge in either polarity. On the previous generator it reads 86.8 ns and 60.7 ns at tt, against 86.9 ns and 61.7 ns before. ``clocks_cross`` takes both polarities and STB as well.
+- A whole channel run spent most of its time in the ten sequential switching events of the clock block in each cycle. The generator now has one timing element a phase, a long-L inverter into a 600 fF MIM node. Its pull-down sets the delay from the other phase's delayed copy to this phase closing, and its pull-up sets the delay from this phase opening to its delayed copy opening. A phase and its delayed copy close together, so each edge makes three events: the phase opens, its delayed copy opens, the other phase closes. I2P1 has its own element, gated by RST1 before the ramp. RST1 and RST2 are single latches open in phase 2, and REV keeps its master and slave. clk_gen went from 176 to 100 MOS. The clocks bench at tt went from 9496 to 7270 points, 30661 to 21324 iterations and 48.6 to 24.7 CPU s, with 88.1 ns of non-overlap and 55.9 ns of bottom-plate delay.
+- The first cut took R1 from a NOR of P1B and the latched RST1, and the P1B edge coupled 1.4 mV into R1 at tt. R1B is now a NAND of P1 and RST1L with R1 behind an inverter, which leaves 9 uV.
+- The latch clock complements came from small inverters that switched a few fF in a fraction of a ns at every edge. The latches now take their PMOS gate from P1B or P2B, so the NMOS alone passes until the phase has closed. This removed 4 MOS and changed the points of the clocks bench only from 7438 to 7375.
+- Each up shifter had an input inverter on VDDL for the second pull-down. MN2 now has its gate on VDDL and IN as its source, which saves 2 MOS a shifter (22 in the block). Every shifter still flips at both crossings, with a worst delay of 11.9 ns at ss, 3.6 V, -40 C and 28.0 ns at ff, 2.1 V, 125 C.
+- A 400 us channel run at tt (``tran`` cut from ``benches/channel.sp``, schematic cells) went from 311.5 to 242.6 CPU s, 20897 to 18217 points and 67734 to 58113 iterations, and from 2211 to 1904 accepted points in each active cycle. About 820 of them follow each rising edge and 870 each falling edge within 1 us, in three groups at 0 to 40 ns, 60 to 100 ns and 160 to 200 ns. Most of these points come from the switched-capacitor circuits' response to the switch edges, so the clock block alone cannot bring a whole run down to 25 CPU minutes. Scaled by these runs, a whole run at tt takes 0.78 of its former CPU time.
 
 amp_sc
 ------
@@ -90,3 +96,36 @@ First integrator layout
 - The dummy units' top plates did not connect in LVS. A TopVia1 area of 0.6 um yields no cut, because Magic places 0.42 um cuts 0.1 um inside the area. The areas are 0.62 um.
 - KLayout reported M5.f at the empty slots of the outer columns: Metal5 wider than 5 um with more than 10 um of parallel run needs 0.6 um of space. The VSS fill keeps 0.6 um from the next column.
 
+
+Channel offset
+--------------
+
+- The offset bench read -0.1 uV on the schematic cells and 11 to 18 uV on the drawn integrator, while the channel's shorted-input conversion on the schematic cells gave Doff = -3 at gain 20 and -5 at gain 16 (about -24 to -49 uV and -60 to -85 uV). The channel's parts were added to the offset bench one at a time, each run at tt without mismatch, gain 20, ZERO = 1 and one conversion in halves of 8 after the wake-up, with the drawn integrator. The figure is V1 after the sixth integration of each half, summed and divided by 12 G.
+
+  =============================================================================  =========  =====  ======  ==========
+  bench contents                                                                 figure     CPU s  points  iterations
+  =============================================================================  =========  =====  ======  ==========
+  phase sources, DAC at mid-excitation, integrator 2 and comparator 2 running    14.55 uV   261    25097   105888
+  the same with the DAC on the bridge top and bottom, driven by comparator 1     15.17 uV   307    28542   119818
+  the same without integrator 2 and comparator 2                                 15.12 uV   157    25211   102510
+  the clock block from sequencer-level sources and kit buffers, with the above   -161.6 uV  1211   58578   256142
+  =============================================================================  =========  =====  ======  ==========
+
+  The clock-block run holds integrator 2 and comparator 2 and is clocked as the channel is, with CLK held low until the first settling cycle.
+
+- With the clock block, V1 stepped to -42.2 mV when the reset of the second half opened, against +0.39 mV with phase sources. FORCE1 reaches the comparator through its level shifter about 10 ns after the falling CLK edge, but the clock generator opens P1, R1 and P1D only 130 to 192 ns after it. The comparator set its SR latch as soon as FORCE rose, so whenever the decision held through the reset cycle was -1, D1 and the Cref1 polarity flipped while the reference and top-plate switches were closed and R1 shorted Ci1. The charge of 2 Cref1 x Vexc ran through the reset switch, which opened before it had settled. The phase sources of the bench let FORCE rise together with the fall of P1, so the bench never saw it. Every reset in which D1 goes from -1 to +1 leaves this residue, and two of them in a conversion with halves of 32 give about -2.8 mV/G input-referred, close to the -2900 uV/G of the channel figures. The cause is the timing of FORCE against the phases, which FORCE never had to obey.
+- Fix: FORCE no longer acts on the comparator's SR latch. An NMOS (2/0.45 um) beside the INP input device steers the strobe to +1, and its tail is off while the comparator is reset, so D changes only at a strobe, in phase 2 with the DAC switches open. The forced decision is taken at the strobe of the reset cycle, as before, and the latch holds it through the first integration. An off dummy on XN was tried for symmetry, but the clock-block run then stopped with "timestep too small" at 4.07 us in the supply ramp (30 us runs, reproduced), and it passed with the dummy or with the steering device left out, so the dummy was dropped. The comparator offset does not enter the unquantised raw offset.
+- The offset bench now has the real tt phase timing (early copies open 130 ns after a CLK edge, delayed copies 62 ns later, the other phase closes 277 ns after it, REVI follows the rising edge by 193 ns and the level-shifted controls by 10 ns), the clock held low through power-down, and the DAC on the bridge top and bottom, driven by comparator 1. With the previous comparator it reads -404 uV at gain 16 and -353 uV at gain 24 at tt (V1 of -37 to -53 mV in every half, 404 CPU s). With the fix it reads 18.9 uV at gain 16 and 9.7 uV at gain 24, and 18.7 uV with ZERO = 1 at gain 16 (385 CPU s, 58645 points, 237746 iterations, three conversions). The shorted-input conversion is left out of the bench, because it read within 0.2 uV of the bridge and took the run past 6 CPU minutes.
+- Agreement at gain 20, tt, ZERO = 1, halves of 8, with the fix: the clock block with integrator 2 and comparator 2 reads 13.8 uV (1321 CPU s, 58134 points, 254243 iterations), and the phase sources at the tt timing without them read 15.0 uV (170 CPU s, 24684 points, 100102 iterations), 1.2 uV apart.
+- The channel's shorted-input conversion before the fix (tt, gain 20, halves of 32, drawn integrator) gives Doff = -5 (0 and -5 in the halves) and an unquantised raw offset of -51.6 uV. The clock-block run with the previous comparator gives V1 residues that, weighted as the channel weights them (31 samples of a reset residue and 465 of a per-integration residue in each half of 32), come to about -55 uV, with the -42 mV step in the second half alone, as in the channel. The bench figure itself weights a residue left at a reset 2.5 times as much as the channel, so only the per-integration part can be compared directly. The same weighting of the fixed run predicts about +15.7 uV (5.2 uV/V) for the channel. No channel run with the fixed comparator has been made.
+- The bench after the fix, without mismatch, measured by running `signoff sim` on benches/offset.sp:
+
+  ========  ===========  ===========  ==========  =====  ======  ==========
+  corner    gain 16      gain 24      VCM         CPU s  points  iterations
+  ========  ===========  ===========  ==========  =====  ======  ==========
+  tt        19.15 uV     9.75 uV      1.5004 V    280    41723   169293
+  ss_cold   12.23 uV     6.17 uV      1.0451 V    337    37853   153295
+  ff_hot    25.74 uV     13.17 uV     1.8012 V    259    41987   168931
+  ========  ===========  ===========  ==========  =====  ======  ==========
+
+  These are 6.4, 5.8 and 7.1 uV/V at gain 16, under the 15 uV/V limit and above the 5 uV/V target. What is left is a per-integration residue of about 0.3 mV at V1 from the drawn first integrator (0 on the schematic cells), which reversal does not cancel because it enters after the amplifier. The ten-seed runs at each corner have not been made.

@@ -54,6 +54,12 @@ C {lab_pin.sym} 800 450 0 1 {name=l30 lab=XP}
 C {lab_pin.sym} 800 420 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 760 420 0 0 {name=l32 lab=LN}
 T {cross-coupled NMOS, 4 um2 for offset} 760 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 420 0 0 {name=MF l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 390 0 1 {name=l200 lab=XP}
+C {lab_pin.sym} 2880 450 0 1 {name=l201 lab=TAIL}
+C {lab_pin.sym} 2880 420 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 2840 420 0 0 {name=l203 lab=FORCE}
+T {2/0.45 um at a VDDA gate outdrives the 20/2 um INP device from any input, so the strobe gives +1; the tail is off in reset, so FORCE moves D only at a strobe and never while the DAC switches are closed} 2840 470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 420 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 390 0 1 {name=l33 lab=LN}
 C {lab_pin.sym} 1060 450 0 1 {name=l34 lab=XN}
@@ -145,33 +151,15 @@ C {lab_pin.sym} 1840 870 0 1 {name=l90 lab=CLRB}
 C {lab_pin.sym} 1840 840 0 1 {name=l91 lab=VDDA}
 C {lab_pin.sym} 1800 840 0 0 {name=l92 lab=CLR}
 T {active-low clear} 1800 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 840 0 0 {name=MFIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 810 0 1 {name=l93 lab=FORCEB}
-C {lab_pin.sym} 2100 870 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 2100 840 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2060 840 0 0 {name=l96 lab=FORCE}
-T {minimum logic} 2060 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 840 0 0 {name=MFIP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 810 0 1 {name=l97 lab=VDDA}
-C {lab_pin.sym} 2360 870 0 1 {name=l98 lab=FORCEB}
-C {lab_pin.sym} 2360 840 0 1 {name=l99 lab=VDDA}
-C {lab_pin.sym} 2320 840 0 0 {name=l100 lab=FORCE}
-T {minimum logic} 2320 890 0 0 0.15 0.15 {}
-T {set-dominant SR latch: Q = NAND(SETB, FORCEB, QB), QB = NAND(CLRB, Q)} 0 1080 0 0 0.3 0.3 {}
+T {SR latch: Q = NAND(SETB, QB), QB = NAND(CLRB, Q)} 0 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MQN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l101 lab=Q}
 C {lab_pin.sym} 20 1290 0 1 {name=l102 lab=QM1}
 C {lab_pin.sym} 20 1260 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} -20 1260 0 0 {name=l104 lab=SETB}
 T {minimum logic} -20 1310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1260 0 0 {name=MQN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1230 0 1 {name=l105 lab=QM1}
-C {lab_pin.sym} 280 1290 0 1 {name=l106 lab=QM2}
-C {lab_pin.sym} 280 1260 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 240 1260 0 0 {name=l108 lab=FORCEB}
-T {minimum logic} 240 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1260 0 0 {name=MQN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1230 0 1 {name=l109 lab=QM2}
+C {lab_pin.sym} 540 1230 0 1 {name=l109 lab=QM1}
 C {lab_pin.sym} 540 1290 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 540 1260 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 500 1260 0 0 {name=l112 lab=QB}
@@ -182,12 +170,6 @@ C {lab_pin.sym} 800 1290 0 1 {name=l114 lab=Q}
 C {lab_pin.sym} 800 1260 0 1 {name=l115 lab=VDDA}
 C {lab_pin.sym} 760 1260 0 0 {name=l116 lab=SETB}
 T {minimum logic} 760 1310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1260 0 0 {name=MQP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1230 0 1 {name=l117 lab=VDDA}
-C {lab_pin.sym} 1060 1290 0 1 {name=l118 lab=Q}
-C {lab_pin.sym} 1060 1260 0 1 {name=l119 lab=VDDA}
-C {lab_pin.sym} 1020 1260 0 0 {name=l120 lab=FORCEB}
-T {minimum logic} 1020 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1260 0 0 {name=MQP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 1 {name=l121 lab=VDDA}
 C {lab_pin.sym} 1320 1290 0 1 {name=l122 lab=Q}
@@ -277,9 +259,6 @@ C {lab_pin.sym} 1440 2430 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l177 lab=CLRB}
 C {lab_pin.sym} 1600 2430 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1760 2400 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1760 2370 0 0 {name=l179 lab=FORCEB}
-C {lab_pin.sym} 1760 2430 0 0 {name=l180 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1920 2400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1920 2370 0 0 {name=l181 lab=Q}
 C {lab_pin.sym} 1920 2430 0 0 {name=l182 lab=VSS}
@@ -289,9 +268,6 @@ C {lab_pin.sym} 2080 2430 0 0 {name=l184 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2240 2400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2240 2370 0 0 {name=l185 lab=QM1}
 C {lab_pin.sym} 2240 2430 0 0 {name=l186 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 2370 0 0 {name=l187 lab=QM2}
-C {lab_pin.sym} 2400 2430 0 0 {name=l188 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2560 2400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2560 2370 0 0 {name=l189 lab=QBM}
 C {lab_pin.sym} 2560 2430 0 0 {name=l190 lab=VSS}

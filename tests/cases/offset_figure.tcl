@@ -13,20 +13,34 @@ lassign [run offset_figure.tcl -first 3e-3 -last -2.9e-3 -gain 20 -integrations 
 lassign [run offset_figure.tcl -first -2.9e-3 -last 3e-3 -gain 20 -integrations 14] status other
 check offset_orders {abs([dict get $one offset_uv] - 0.3571) < 0.001 && [dict get $one offset_uv] == [dict get $other offset_uv]}
 
-# Check that missing or garbled inputs fail
+# Check that missing or garbled arguments fail
 foreach arguments {{} {-first 1e-3 -last 1e-3 -gain 20} {-first x -last 1e-3 -gain 20 -integrations 14} {-first 1e-3 -last 1e-3 -gain 0 -integrations 14}} {
     lassign [run offset_figure.tcl {*}$arguments] status figures
     check "offset_rejects {$arguments}" {$status != 0 && ![dict exists $figures offset_uv]}
 }
 
-# Check both modes read from a bench log, 12 integrations at gain 20
-# The bridge readings hold 56 uV x 20 x 6 each; the shorted ones differ in sign.
+# Check the worst of two gains in both orders, 12 integrations
+# known.log holds 60 uV at gain 16 and -20 uV at gain 24, swapped.log 20 uV
+# and -60 uV, and both hold a shorted-input pair at gain 16.
 set cases [file join $root tests cases offset]
-lassign [run offset_figure.tcl -log [file join $cases known.log] -gain 20 -integrations 12] status figures
-check offset_log {$status == 0 && abs([dict get $figures offset_uv] - 56) < 0.01 && abs([dict get $figures offset_zero_uv] - 0.4167) < 0.001}
+lassign [run offset_figure.tcl -log [file join $cases known.log] -gains 16,24 -zero-gains 16 -integrations 12] status figures
+check offset_log_gain16_worst {$status == 0 && abs([dict get $figures offset_uv] - 60) < 0.01
+    && abs([dict get $figures offset_g16_uv] - 60) < 0.01 && abs([dict get $figures offset_g24_uv] + 20) < 0.01
+    && abs([dict get $figures offset_zero_uv] - 0.5208) < 0.001}
+lassign [run offset_figure.tcl -log [file join $cases swapped.log] -gains 16,24 -zero-gains 16 -integrations 12] status figures
+check offset_log_gain24_worst {$status == 0 && abs([dict get $figures offset_uv] + 60) < 0.01
+    && abs([dict get $figures offset_g16_uv] - 20) < 0.01 && abs([dict get $figures offset_g24_uv] + 60) < 0.01}
+lassign [run offset_figure.tcl -log [file join $cases swapped.log] -gains 24,16 -integrations 12] status figures
+check offset_log_gain_order {$status == 0 && abs([dict get $figures offset_uv] + 60) < 0.01 && ![dict exists $figures offset_zero_uv]}
 
-# Check that a log with a missing or garbled reading fails
-foreach name {missing garbled absent} {
-    lassign [run offset_figure.tcl -log [file join $cases $name.log] -gain 20 -integrations 12] status figures
+# Check that a log with a missing, garbled or stepped reading fails
+foreach name {missing garbled step absent} {
+    lassign [run offset_figure.tcl -log [file join $cases $name.log] -gains 16,24 -zero-gains 16 -integrations 12] status figures
     check offset_log_rejects_$name {$status != 0 && ![dict exists $figures offset_uv]}
+}
+
+# Check that a gain the log does not hold, or no gain at all, fails
+foreach gains {{-gains 16,20} {-gains 16 -zero-gains 24} {-zero-gains 16} {-gains 16,16}} {
+    lassign [run offset_figure.tcl -log [file join $cases known.log] {*}$gains -integrations 12] status figures
+    check "offset_log_rejects {$gains}" {$status != 0 && ![dict exists $figures offset_uv]}
 }
