@@ -17,8 +17,9 @@ vstb stbs 0 pulse(0 {vdd} 25.17u 20n 20n 24.81u 50u)
 rstb stbs stb 1k
 
 * force for the strobe of the reset cycle and the phase 1 after it
-* The rise follows the strobe, so a decision taken on the reset V1 is overridden.
-vf fs 0 pwl(0 0 75.25u 0 75.27u {vdd} 125.25u {vdd} 125.27u 0)
+* FORCE arrives 10 ns after CLK falls, as it leaves the clock block, and the
+* strobe follows about 150 ns later, so the forced decision is taken at that strobe.
+vf fs 0 pwl(0 0 75.01u 0 75.03u {vdd} 125.01u {vdd} 125.03u 0)
 rf fs force 1k
 
 xpos vdda vss inpa inna stb force dpos dbpos comp
@@ -35,14 +36,14 @@ set num_threads=1
 save v(dpos) v(dneg) v(stb) v(force) v(xpos.lp) v(xneg.ln) i(vsup)
 tran 10n 230u
 
-* delays from the start of each 20 ns edge
+* delays from the start of each strobe edge
 meas tran vdd_now max v(force)
 let half = vdd_now / 2
 let start = vdd_now / 10
 let end = vdd_now * 0.9
 meas tran t_decide trig v(stb) val=$&start rise=3 targ v(xpos.lp) val=$&half fall=3
-meas tran t_force trig v(force) val=$&start rise=1 targ v(dneg) val=$&half rise=1 td=75u
-meas tran t_release trig v(force) val=$&end fall=1 targ v(dneg) val=$&half fall=1 td=125u
+meas tran t_force trig v(stb) val=$&start rise=2 targ v(dneg) val=$&half rise=1 td=75u
+meas tran t_release trig v(stb) val=$&start rise=3 targ v(dneg) val=$&half fall=1 td=125u
 let t_decide_ns = t_decide * 1e9
 let t_force_ns = t_force * 1e9
 let t_release_ns = t_release * 1e9

@@ -128,4 +128,5 @@ Channel offset
   ff_hot    25.74 uV     13.17 uV     1.8012 V    259    41987   168931
   ========  ===========  ===========  ==========  =====  ======  ==========
 
-  These are 6.4, 5.8 and 7.1 uV/V at gain 16, under the 15 uV/V limit and above the 5 uV/V target. What is left is a per-integration residue of about 0.3 mV at V1 from the drawn first integrator (0 on the schematic cells), which reversal does not cancel because it enters after the amplifier. The ten-seed runs at each corner have not been made.
+  These are 6.4, 5.8 and 7.1 uV/V at gain 16, under the 15 uV/V limit and above the 5 uV/V target. What is left is a per-integration residue of about 0.3 mV at V1 from the drawn first integrator (0 on the schematic cells), which reversal does not cancel because it enters after the amplifier.
+- Without the dummy on XN the steering device loaded XP alone, and ``comp_force`` at tt gave a free decision of -1 for +1 mV at the input and failed ``forced_ok``: the extra drain load on XP is a comparator offset beyond 1 mV. The dummy is back with its source on VSS, not on TAIL, and ``comp_force`` at tt then gives forced_ok = 1, the forced decision 9.2 ns after the strobe and release 10.8 ns after the next one.

@@ -280,3 +280,9 @@ C {ipin.sym} -400 -120 0 0 {name=p5 lab=STB}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=FORCE}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=D}
 C {opin.sym} -400 -60 0 0 {name=p8 lab=DB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 420 0 0 {name=MFD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 390 0 1 {name=l204 lab=XN}
+C {lab_pin.sym} 3140 450 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 3140 420 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 3100 420 0 0 {name=l207 lab=VSS}
+T {off dummy, gives XN the drain load that MF gives XP; source on VSS, because a source on TAIL stopped the supply ramp} 3100 470 0 0 0.15 0.15 {}
