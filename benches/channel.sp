@@ -55,6 +55,12 @@ xchannel inp inn top 0 vdda 0 vddl phase pd zero rev rst1 rst2 force1 force2 g20
 xbd1 d1_in d1 vddl 0 sg13g2_buf_1
 xbd2 d2_in d2 vddl 0 sg13g2_buf_1
 
+* order the matrix at -40 C as at 27 C
+* Sparse picks its pivots once, at the first time point, where every device is
+* off. The default pivtol of 1e-13 S rejects most diagonals there at -40 C, and
+* the fill-in tripled the cost of each iteration at ss_cold.
+.option pivtol=1e-20
+
 .control
 set num_threads=1
 save v(vddl) v(top) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)

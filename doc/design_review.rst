@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed twice before the circuits were drawn, and the changed timing once more. Each row below is a fault that a reviewer worked through by hand, the fix that went into the plan, and the test or run in this project that covers it. A row marked open names the part that is not built yet, and that part is listed in ``signoff/pending``.
+The architecture plan was reviewed twice before the circuits were drawn, the changed timing once more, and the plan again after the first whole-channel runs (DR22 to DR31). Each row below is a fault that a reviewer worked through by hand, the fix that went into the plan, and the test or run in this project that covers it. A row marked open names the part that is not built yet, and that part is listed in ``signoff/pending``.
 
 =====  ========  ============================================================  ============================================================  ================================================================
 ID     Severity  Failing case                                                  Fix                                                           Test or run
@@ -53,4 +53,43 @@ DR19   moderate  A separate reset and tail cycle made 130 cycles.              E
 DR20   moderate  At gain 24 V2 reached 3.95 Vr after two reset samples.        Merged reset and Cref of 5 units at gain 24.                  Model V2 peak over a sweep, open.
 DR21   moderate  The +2.5 mV/V point is clamped to 4095.                       INL fitted on the unclamped code.                             ``scripts/ideal_code.tcl`` prints ``code_unclamped``; INL row
                                                                                                                                              open.
+DR22   serious   An ideal modulator whose raw offset calibration removes       Budget of rounding 7 LSB, gain 3 LSB and decision             ``scripts/ideal_code.tcl`` takes ``-offset``;
+                 exactly still moves the calibrated code by 0 to +7 LSB at     differences 2 LSB, with the whole channel's raw offset after  ``ideal_offset_one_step`` holds an offset sweep to 15 uV/V
+                 gain 20, halves of 32, under 45 uV, and by up to 13 LSB       cancellation under 45 uV at every gain.                       within one step at gain 20. The channel bench prints D and Doff
+                 beyond, because D and Doff round at different points.                                                                       of each half and their exact values beside the ideal ones.
+DR23   serious   The offset bench with ideal phase sources read -0.1 uV while  The offset bench holds whatever sets the channel's raw        The parts were added one at a time (``doc/failures.rst``,
+                 the channel's shorted-input conversion gave Doff = -3 at      offset, found by adding one part at a time, and runs at the   channel offset): the clock block showed FORCE setting the latch
+                 gain 20 and -5 at gain 16.                                    worst gain.                                                   while the DAC and reset switches were closed, fixed in ``comp``.
+                                                                                                                                             The offset bench now has the channel's wake-up, phase timing and
+                                                                                                                                             DAC, and ``offset_cancelled`` is judged on it at every corner
+                                                                                                                                             with ten seeds; the channel bench prints ``offset_raw_uv``
+                                                                                                                                             beside it.
+DR24   serious   A channel run took 107 CPU minutes at tt and 2.8 times as     Budget of 25 CPU minutes at tt and 45 at the slowest corner;  Clock generator with three events an edge and 100 MOS
+                 much an iteration at ss_cold.                                 fewer clock events and devices; a step control that survives  (``clocks`` from 48.6 to 24.7 CPU s at tt, a 400 us channel run
+                                                                               every corner.                                                 from 311.5 to 242.6 s). CI prints every run's CPU seconds,
+                                                                                                                                             points and iterations. Budget still missed, the channel rows
+                                                                                                                                             stay in ``signoff/pending``.
+DR25   serious   D - Doff is even, so the calibrated code moves in steps of    The row is budgeted in steps; gain error under 0.05% and raw  ``ideal_step_sweep_ran`` prints the steps found over offset,
+                 6.65 LSB at gain 20, and a 0.2% gain error is half a step.    offset under 15 uV/V; a finer step is bought if two steps     gain error of +-0.2% and comparator offsets (0, 1 or 2 steps).
+                                                                               appear.                                                       Channel runs: the whole-channel runs at tt and ff_hot in the
+                                                                                                                                             README.
+DR26   serious   The 4 LSB agreement row is smaller than one step, so the      The model takes residues at the gain it runs at, matched to   Open: the model and the agreement bench are not built
+                 model must reproduce D and Doff exactly.                      the channel's exact raw offset within about 0.05 count.       (``signoff/pending``).
+DR27   serious   Agreement within one step of Doff passes a broken bench, and  The channel prints its exact raw offset, and the offset       At tt, gain 20, the offset bench with phase sources reads 15.0
+                 the bench ran with the DAC off.                               bench agrees with it within 2 uV at gain 20 with its DAC      uV and with the clock block 13.8 uV; the channel before the
+                                                                               driven by its comparators.                                    comparator fix read -51.6 uV exact, which the clock-block bench
+                                                                                                                                             with the old comparator reproduced as about -55 uV when weighted
+                                                                                                                                             as the channel weights it.
+DR28   serious   The offset is about A + B/G, so the worst gain can move       After one wake-up the offset bench runs 8 + 8 cycles at gain  ``offset_uv`` is the larger magnitude of gains 16 and 24 after
+                 between 16 and 24.                                            16 and at gain 24 and takes the larger magnitude.             one wake-up (``offset_g16_uv``, ``offset_g24_uv``), in ``signoff
+                                                                                                                                             run`` at every corner with ten seeds.
+DR29   serious   The CPU budgets of CI did not add up.                         CI is budgeted as cycles times CPU seconds a cycle at each    The schedule and the measured CPU of each bench in the README;
+                                                                               corner plus the build, on 8 cores within 110 minutes.         CI prints every run's CPU seconds, points and iterations
+                                                                                                                                             (``scripts/bench_cost.tcl``).
+DR30   moderate  With coincident rising edges a phase-to-phase non-overlap     Non-overlap from the last switch of a phase to open, delayed  Rows ``clock_non_overlap`` and ``clock_bottom_plate_delay`` over
+                 leaves 20 ns between two bottom-plate switches on one plate   and gated copies included; cross-coupling from the delayed    every copy at every corner, and ``clocks`` at the DR5 crossings
+                 at ff_hot.                                                    copies; enables before the delay stage.                       (68.5 ns and 41.5 ns at ss, 3.6 V, -40 C).
+DR31   moderate  At gain 16 one step of the product conversion is 1.98 LSB,    The residue difference stays under one count at every gain,   Open: ``model_zero`` is not built (``signoff/pending``).
+                 so two steps fail the zero-code row once the residues differ  and the zero-code model runs at each gain.
+                 by a count.
 =====  ========  ============================================================  ============================================================  ================================================================

@@ -130,3 +130,11 @@ Channel offset
 
   These are 6.4, 5.8 and 7.1 uV/V at gain 16, under the 15 uV/V limit and above the 5 uV/V target. What is left is a per-integration residue of about 0.3 mV at V1 from the drawn first integrator (0 on the schematic cells), which reversal does not cancel because it enters after the amplifier.
 - Without the dummy on XN the steering device loaded XP alone, and ``comp_force`` at tt gave a free decision of -1 for +1 mV at the input and failed ``forced_ok``: the extra drain load on XP is a comparator offset beyond 1 mV. The dummy is back with its source on VSS, not on TAIL, and ``comp_force`` at tt then gives forced_ok = 1, the forced decision 9.2 ns after the strobe and release 10.8 ns after the next one.
+
+Simulation cost
+---------------
+
+- At ss_cold an iteration of the channel bench cost about three times as much as at tt, with the same points and iterations. Nearly all of the difference is LU factorization: an 800 us run at ss_cold spent 1558 of 2424 CPU s factoring, against 130 of 793 s at tt. Sparse orders the matrix at the first time point, where the battery is still at 0 V and every device is off, and keeps that order for the whole run, because it reorders only on a zero pivot. At -40 C many diagonal entries are then between 1e-15 and 1e-13 S, below the absolute pivot threshold pivtol of 1e-13, so off-diagonal pivots are taken and the factors carry 29002 fill-in entries against 4448 at tt (24010 against 3626 on the clock generator of 100 MOS). Temperature alone does it (30188 at tt, 3.0 V, -40 C), while ss, 2.1 V, the wcs passives and mismatch leave the ordering as at tt. The offset bench shows the same, with 5822 fill-in entries at ss_cold against 1510 at tt.
+- ``pivtol=1e-20`` restores the ordering of tt at -40 C and leaves it unchanged at tt, ff_hot and a tt mismatch sample, where the run is identical to the present one. On the clock generator of 100 MOS an 800 us run at ss_cold takes 549 CPU s with it. On the clock generator of 160 MOS, ``pivtol=1e-15`` stopped at ss_cold with "timestep too small" at 5.96 us in the supply ramp, while ``pivtol=1e-20`` passed the first 100 us.
+- ``.option klu`` gave the same decisions as Sparse on 800 us runs at tt, ss_cold, ff_hot and a tt mismatch sample on the clock generator of 160 MOS, and cut ss_cold from 2424 to 663 CPU s. On the clock generator of 100 MOS it stopped at tt with "timestep too small" (node inp) 22 ns after the CLK rising edge at 310 us, where Sparse runs through, so it is not used. KLU also breaks ``.noise``, so it could never go into the ``[spice]`` options.
+- The channel bench stopped in the supply ramp with "timestep too small" (node inp) at tt, 3.0 V, -40 C (4.10 us) and at tt, 2.1 V, 27 C (5.45 us), with the present step control and with KLU at the same time point. Neither is a corner of the specification, and ss_cold, which combines both, runs through. The cause is not found, and there is no fix.
