@@ -44,9 +44,9 @@ The offset bench reads VCM at the end of settling at 1.493 to 1.501 V at tt (1.0
 
 The amplifier is a correlated-double-sampling switched-capacitor stage on a two-stage Miller OTA (`amp_ota`, `amp_sc`), after "All switched-capacitor realized piezoresistive pressure sensor interface chip for automotive TPMS" (Chen, Zhu, Huang, Cheng), section 2.1. In phase 1 the Cs array (16, 20 or 24 units of 1.4 pF per side) samples the bridge while the holding capacitor C3 stays across the OTA, so the OTA offset is stored on the Cs array at a feedback factor near 1/(G+1). In phase 2 the Cs bottom plates are shorted and the charge moves onto Cf (one unit). REVA swaps the input mux and the output, so the signal keeps its sign and the offset reverses. ZERO opens the INP series switch and shorts the internal inputs to INN.
 
-Each integrator is a folded-cascode OTA (`int_ota`) with switched-capacitor common-mode feedback, an input and output chopper driven by REVI, and a common-centroid array of unit MIM capacitors (`int1_cap`, `int2_cap`). Cs = Ci = 53 units and Cref = 4 units (5 at gain 24), so the reference is Vr = (REFP - REFN) x Cref/53 and a1 = b = 1. The DAC polarity comes from the comparator's SR latch, gated by phase 1 in the VDDA domain. Each comparator (`comp`) is a dynamic latch with a set-dominant SR latch, and FORCE holds the latch at +1 through the strobe after a reset and the integration that follows it.
+Each integrator is a folded-cascode OTA (`int_ota`) with switched-capacitor common-mode feedback, an input and output chopper driven by REVI, and a common-centroid array of unit MIM capacitors (`int1_cap`, `int2_cap`). Cs = Ci = 53 units and Cref = 4 units (5 at gain 24), so the reference is Vr = (REFP - REFN) x Cref/53 and a1 = b = 1. The DAC polarity comes from the comparator's SR latch, gated by phase 1 in the VDDA domain. Each comparator (`comp`) is a dynamic latch with an SR latch. FORCE steers the strobe of the reset cycle to +1 through a device beside the INP input, and the latch holds that decision through the first integration. FORCE never acts on the latch itself, because it arrives about 10 ns after the falling CLK edge, while the DAC and reset switches of phase 1 are still closed.
 
-The clock block (`ls_up`, `clk_gen`, `ls_down`) shifts the 1.2 V sequencer outputs to VDDA and makes non-overlapping phases with delayed bottom-plate copies. REV reaches the amplifier at once and the integrators at the start of the next phase 1, and RST1 and RST2 close the reset switches in phase 1 only. Integrator 2's charge transfer is suppressed in every reset cycle. The bias generator (`bias_gen`) is a constant-gm reference on rppd with a start-up circuit and a power-down, and it makes VCM from a switched rhigh divider with 5 pF of decoupling.
+The clock block (`ls_up`, `clk_gen`, `ls_down`) shifts the 1.2 V sequencer outputs to VDDA and makes non-overlapping phases with delayed bottom-plate copies. Each phase has one timing element, a long-channel inverter into a 600 fF MIM node, whose pull-down sets the non-overlap and whose pull-up sets the bottom-plate delay. A phase and its delayed copy close together, and on the opening edge the delayed copy follows one ramp later, so each clock edge makes three switching events. The cross-coupling takes its feedback from the delayed copies. REV reaches the amplifier at once and the integrators at the start of the next phase 1, and RST1 and RST2 are latched in phase 2 and close the reset switches in phase 1 only. Integrator 2's charge transfer is suppressed in every reset cycle, with the RST1 gating applied ahead of its timing element. The bias generator (`bias_gen`) is a constant-gm reference on rppd with a start-up circuit and a power-down, and it makes VCM from a switched rhigh divider with 5 pF of decoupling.
 
 ## Layout
 
@@ -89,7 +89,7 @@ The code is 2048 + round(K (D - Doff)), clamped to 0 to 4095, with K = (Cref/53)
 | ZERO | in | VDDL | shorted input for calibration |
 | REV | in | VDDL | reversal state, 1 in the second half |
 | RST1, RST2 | in | VDDL | integrator resets, applied in phase 1 only |
-| FORCE1, FORCE2 | in | VDDL | hold that comparator's SR latch at +1 and ignore its strobe |
+| FORCE1, FORCE2 | in | VDDL | steer that comparator's next strobe to +1, whatever its input |
 | G20, G24 | in | VDDL | gain: none = 16, G20 = 20, G20 and G24 = 24 |
 | D1, D2 | out | VDDL | comparator decisions |
 
@@ -133,7 +133,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 
 | bench | what it runs | figures |
 |---|---|---|
-| channel | whole channel from a supply ramp and PD, sequencer in Icarus through d_cosim, wake-up, a shorted-input conversion and a conversion at +75% of full scale, gain 20, halves of 32 | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua` |
+| channel | whole channel from a supply ramp and PD, sequencer in Icarus through d_cosim, wake-up, a shorted-input conversion and a conversion at +75% of full scale, gain 20, halves of 32 | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua`; D and Doff of each half beside the ideal ones, their exact values D + V2/Vr with V2 read after the final strobe, and the exact raw offset `offset_raw_uv` (`scripts/channel_error.tcl`) |
 | offset | amplifier and both integrators with comparator 1, phases from sources with the clock generator's tt timing, DAC off, wake-up, 8 + 8 cycles with ZERO = 1, then 8 + 8 on the balanced bridge | `offset_uv`, `offset_zero_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v` |
 | gain | amplifier at `{gain}` with its Cs1 load, two bridge imbalances, both REV states | `error_pct` |
 | noise | `.noise` of the amplifier in phase 2 plus the sampled kT/C, averaged over one conversion (an estimate) | `input_uv` |
