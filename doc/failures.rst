@@ -138,3 +138,9 @@ Simulation cost
 - ``pivtol=1e-20`` restores the ordering of tt at -40 C and leaves it unchanged at tt, ff_hot and a tt mismatch sample, where the run is identical to the present one. On the clock generator of 100 MOS an 800 us run at ss_cold takes 549 CPU s with it. On the clock generator of 160 MOS, ``pivtol=1e-15`` stopped at ss_cold with "timestep too small" at 5.96 us in the supply ramp, while ``pivtol=1e-20`` passed the first 100 us.
 - ``.option klu`` gave the same decisions as Sparse on 800 us runs at tt, ss_cold, ff_hot and a tt mismatch sample on the clock generator of 160 MOS, and cut ss_cold from 2424 to 663 CPU s. On the clock generator of 100 MOS it stopped at tt with "timestep too small" (node inp) 22 ns after the CLK rising edge at 310 us, where Sparse runs through, so it is not used. KLU also breaks ``.noise``, so it could never go into the ``[spice]`` options.
 - The channel bench stopped in the supply ramp with "timestep too small" (node inp) at tt, 3.0 V, -40 C (4.10 us) and at tt, 2.1 V, 27 C (5.45 us), with the present step control and with KLU at the same time point. Neither is a corner of the specification, and ss_cold, which combines both, runs through. The cause is not found, and there is no fix.
+
+channel
+-------
+
+- The whole channel at tt (attempt 2, previous clock generator and comparator) gave 33 LSB, with Doff = -5 and a raw offset of -51.6 uV, from FORCE setting the comparator latch while the DAC and reset switches were closed (see channel offset).
+- With the comparator fix and the new clock generator (attempt 3, `signoff sim` beside CI), ff_hot gave 13 LSB and Doff = +1, but tt gave -53 LSB: the first half of the bridge conversion counted D = 216 against 230, and V2 held 2.85 V after the final strobe, far outside integrator 2's range. The shorted-input conversion of the same run was exact (Doff = +1). The cause is not found yet.

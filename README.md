@@ -14,31 +14,32 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 1983a27 (`make test` in a clean clone: `signoff run signoff/todzero.toml` and `signoff/int1.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell; "schematic" means that it holds no drawn cell. A whole channel run takes longer than the 60 minutes that CI gives it, so the whole-channel figures come from one run of the channel bench at tt with the 240-minute time-out that `make channel` sets, made before the integrator was drawn, and CI still lists those rows as open. Every open row is in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 4c04e20 (`make test` in a clean clone: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes about 75 CPU minutes, longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| offset_cancelled, 10 seeds a corner | within 50 uV | 11.1 to 17.7 uV | 6.8 to 12.0 uV | 17.4 to 23.6 uV | drawn | offset |
-| offset_zero_uv beside it | reported | 11.6 to 17.7 uV | 7.6 to 12.1 uV | 17.0 to 23.4 uV | drawn | offset |
-| channel_tt | within 12 LSB of the ideal code | 13 LSB (missed), code 3590 against 3577, 240-minute run | | | schematic | channel |
-| channel | within 20 LSB | 13 LSB, the same run | open | open | schematic | channel |
-| channel_offset_raw (stretch) | reported | -10 LSB, the same run | | | schematic | channel |
-| supply_current | at most 60 uA | 23.8 uA, the same run | | | schematic | channel |
+| offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 15.9 to 22.3 uV | 9.4 to 14.2 uV | 22.7 to 30.9 uV | drawn | offset |
+| the same at gain 24 | reported | 7.4 to 12.1 uV | 4.1 to 7.5 uV | 10.9 to 16.9 uV | drawn | offset |
+| channel_tt | within 12 LSB of the ideal code | -53 LSB (missed), code 3524 against 3577, attempt 3 | | | drawn | channel |
+| channel | within 20 LSB | -53 LSB (missed), the same run | not run whole | 13 LSB, code 3590 against 3577 | drawn | channel |
+| exact raw offset of the shorted-input conversion (reported) | 15 uV/V budget | +21.1 uV (7.0 uV/V) | | +28.3 uV (7.9 uV/V) | drawn | channel |
+| channel_offset_raw (stretch) | reported | 3 LSB | | 3 LSB | drawn | channel |
+| supply_current | at most 60 uA | 23.8 uA | | | drawn | channel |
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
 | int_ota_pm | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn | int_ota_ac |
 | int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn cells alone | int1 `int_ota_ac` |
 | amp_ota_pm | at least 55 deg | 80.0 deg | 80.0 deg | 81.4 deg | schematic | amp_ota_ac |
 | bias_startup | at most 100 us | 1.51 us | 1.68 us | 1.47 us | schematic | bias_start |
-| clock_non_overlap | at least 50 ns | 86.9 ns | 148.1 ns | 81.8 ns | schematic | clocks |
-| clock_bottom_plate_delay | at least 30 ns | 61.7 ns | 106.7 ns | 56.0 ns | schematic | clocks |
-| reset_phase1_only | at most 10 mV | 49 uV | 42 uV | 49 uV | schematic | clocks |
+| clock_non_overlap | at least 50 ns | 88.1 ns | 151.8 ns | 82.2 ns | schematic | clocks |
+| clock_bottom_plate_delay | at least 30 ns | 55.9 ns | 97.9 ns | 50.4 ns | schematic | clocks |
+| reset_phase1_only | at most 10 mV | 8.9 uV | 5.2 uV | 10.8 uV | schematic | clocks |
 | powerdown_current (stretch) | at most 50 nA | | | 2.0 nA, bias_gen alone | schematic | powerdown |
 | noise (stretch) | at most 3 uV rms | 4.3 uV at gain 16, estimated from .noise (missed) | | | schematic | noise |
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset bench reads VCM at the end of settling at 1.493 to 1.501 V at tt (1.035 to 1.042 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. In the 240-minute channel run the bridge conversion reached D = 461, exactly the ideal modulator's value, and the whole 13 LSB error comes from the shorted-input conversion, whose Doff is -3 where the ideal gives +1. Its cause is not found yet, and the run has not been repeated on the drawn integrator. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.4, 6.7 and 8.6 uV/V at the worst seed of tt, ss_cold and ff_hot, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.496 to 1.504 V at tt (1.040 to 1.048 V at ss_cold, 1.797 to 1.803 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot, where the offset bench at gain 20 reads about 15 uV at tt, so the two still differ by 6 uV. At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. The cause is not found. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -114,15 +115,15 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes longer than CI gives it. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
 
-The drawn first integrator leaves 11 to 18 uV of offset after cancellation at tt, against -1.1 to +0.4 uV on the schematic, so the layout still has a P/N asymmetry of its own, within the 50 uV limit but at the 15 uV target. VCM sits 14 to 25 mV below its divider value after settling, because the amplifier's CMFB capacitors are switched between its outputs and VCM and draw charge from the 1.9 MOhm source every cycle.
+The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The offset bench takes its phase timing from the previous clock generator, measured at tt, and has not been timed again on the present one. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
 ## Set-up
 
 You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic, Tcl and the sign-off command `signoff`, which is installed on the design machines and brings its own KLayout and netgen. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
-    make channel    # converts the bench bridge at typical and prints the code (about 110 minutes)
+    make channel    # converts the bench bridge at typical and prints the code (about 75 CPU minutes)
     make test       # runs the script tests, then signoff run on signoff/int1.toml and signoff/todzero.toml
 
 `make crossings` runs each block's shortest bench where the supply, process and passive ranges cross, outside CI. `doc/crossings.rst` records the runs.
@@ -134,7 +135,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | bench | what it runs | figures |
 |---|---|---|
 | channel | whole channel from a supply ramp and PD, sequencer in Icarus through d_cosim, wake-up, a shorted-input conversion and a conversion at +75% of full scale, gain 20, halves of 32 | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua`; D and Doff of each half beside the ideal ones, their exact values D + V2/Vr with V2 read after the final strobe, and the exact raw offset `offset_raw_uv` (`scripts/channel_error.tcl`) |
-| offset | amplifier and both integrators with comparator 1, phases from sources with the clock generator's tt timing, DAC off, wake-up, 8 + 8 cycles with ZERO = 1, then 8 + 8 on the balanced bridge | `offset_uv`, `offset_zero_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v` |
+| offset | amplifier and both integrators with both comparators, phases from sources with the clock generator's tt timing (measured on the previous generator), the DAC on the bridge top and bottom driven by comparator 1, the channel's wake-up, then 8 + 8 cycles at gain 16 and 8 + 8 at gain 24 on the balanced bridge | `offset_g16_uv`, `offset_g24_uv` and the larger magnitude `offset_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v` |
 | gain | amplifier at `{gain}` with its Cs1 load, two bridge imbalances, both REV states | `error_pct` |
 | noise | `.noise` of the amplifier in phase 2 plus the sampled kT/C, averaged over one conversion (an estimate) | `input_uv` |
 | amp_ota_ac | amplifier OTA loop gain in both phase configurations | `pm_deg`, each phase |
@@ -149,17 +150,45 @@ The clock bench runs in CI as well, where three rows hold its phase timing (`clo
 
 | run | figures |
 |---|---|
-| `clocks_cross` at ss, 3.6 V, -40 C, VDDL 1.08 V | every shifter flips (DR5), worst delay 12.2 ns, non-overlap 68.7 ns, bottom-plate delay 46.3 ns |
-| `clocks_cross` at ff, 2.1 V, 125 C, VDDL 1.32 V | every shifter flips, worst delay 28.3 ns, non-overlap 156.3 ns, bottom-plate delay 113.0 ns |
-| `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), FORCE takes 8.1 ns, release 9.9 ns |
+| `clocks_cross` at ss, 3.6 V, -40 C, VDDL 1.08 V | every shifter flips (DR5), worst delay 11.9 ns, non-overlap 70.0 ns, bottom-plate delay 43.5 ns |
+| `clocks_cross` at ff, 2.1 V, 125 C, VDDL 1.32 V | every shifter flips, worst delay 28.0 ns, non-overlap 159.5 ns, bottom-plate delay 107.0 ns |
+| `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), the forced decision 9.2 ns after the strobe, release 10.8 ns after the next one |
 | `amp_wake` at ss_cold | from clamped ground nodes the output common mode is within 6.2 mV after eight settling cycles, gain 20.000 (DR6) |
 | `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal |
 
-`int1_step` ran before the comparator's input pair was made 1% unequal, and `amp_wake` and `int1_step` ran before the first integrator was drawn. Neither has been run again since. `comp_force` ran after the comparator's inner nets got their wire loads.
+`int1_step` ran before the comparator's input pair was made 1% unequal, and `amp_wake` and `int1_step` ran before the first integrator was drawn and before the comparator took FORCE at its strobe. Neither has been run again since. The `clocks_cross` rows come from `signoff sim` runs on the clock generator of three events an edge, and `comp_force` from a run on the comparator with FORCE at its strobe and the dummy on XN.
 
 ## Bench CPU time
 
-Measured in single runs on one core, on the shared machine, where the same run can vary by up to a factor of two: channel 107 CPU minutes at tt on the schematic integrator (about 45 s a cycle over 137 cycles, nearly all of it in the ten switching events of the clock block in each cycle), offset on the drawn integrator 340 to 400 s a run at tt and 750 to 790 s at ss_cold (sampled from ps), gain 180 to 195 s for its three gains, clocks 44 to 67 s, clocks_cross 29 to 41 s, int1_step 70 to 100 s, amp_wake 53 to 63 s, comp_force 21 to 28 s, int_ota_ac 5 to 7 s, bias_start 6 to 8 s, noise 4 s, amp_ota_ac 2 s, powerdown 1.8 s. The channel runs and the thirty offset runs set the CI time. In the last CI run (commit 1983a27, 8 cores) `make test` took 5728 s (95 minutes), of which the three channel runs, cut off at 60 minutes each, took the last hour, so CI is well over its 30 minute aim and inside its 120 minute limit.
+CI prints the CPU seconds, time points and iterations of every run from ngspice's `rusage` (`scripts/bench_cost.tcl`). The figures below come from the CI run on commit 4c04e20 unless a line says otherwise. In that CI run `make test` took 5088 s (85 minutes) on 8 cores, of which the three channel runs, cut at 60 minutes, took the last hour. CPU seconds on the shared machine vary by about 10% between identical runs.
+
+| bench | tt | ss_cold | ff_hot | points a run | source |
+|---|---|---|---|---|---|
+| channel, whole run (137 cycles) | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
+| channel, 800 us (16 cycles) | 562 s | 549 s | | 40630 and 39707 | `signoff sim` of a cut copy, clock generator of three events an edge, pivtol 1e-20 at ss_cold |
+| offset, one seed | 313 to 397 s | 405 to 448 s | 299 to 366 s | about 55000, 49000 and 55000 | CI |
+| clocks | 29.7 s | 38.9 s | 27.5 s | | CI |
+| gain, three gains | 114 s | 109 s | 105 s | | CI |
+| int_ota_ac, amp_ota_ac, bias_start, powerdown, noise | 0.2 to 8.8 s each | | | | CI |
+
+The cost of the channel run is set by the switching events of each clock edge and by the number of devices evaluated at every time point. The clock generator now makes three events an edge with 100 MOS instead of five with 176, which cut a 400 us run at tt from 311.5 to 242.6 CPU s. At ss_cold an iteration cost three times as much as at tt because Sparse orders the matrix once, at the first time point with every device off, and at -40 C the default pivot threshold of 1e-13 S rejected most diagonal entries, so the factors carried 29002 fill-in entries against 4448 at tt. The channel bench sets pivtol = 1e-20, which leaves tt, ff_hot and a mismatch seed on exactly the same time points and brings ss_cold to the cost of tt. A whole run still takes about 75 CPU minutes at each corner on an idle machine (scaled from the 800 us runs) and 118 to 124 CPU minutes beside a CI run, three times the 25 minute budget or more, because about 2150 of the 2353 points of a cycle fall within 1 us of a clock edge, in the response of the switched-capacitor circuits to the switch edges.
+
+### CI schedule
+
+CI runs on 8 cores. The schedule below is cycles x CPU seconds a cycle at each corner, plus the build, with the model benches that are not built yet estimated from the block runs they will need.
+
+| part | runs | CPU minutes each | core-minutes | wall minutes |
+|---|---|---|---|---|
+| build (netlists, layout, sequencer) and script tests | 1 | 1 | 1 | 1 |
+| int1 configuration (DRC, LVS, extraction, int_ota_ac) | 1 | 2 | 2 | 2 |
+| offset, ten seeds at three corners | 30 | 5 to 7.5 | 190 | 24 on 8 cores |
+| gain, clocks and the small benches, three corners | about 20 | 0.1 to 3.5 | 20 | 3 |
+| channel, 137 cycles at 33 s a cycle | 3 | 75 | 225 | 75 |
+| agreement (three transistor conversions at tt, parallel), to come | 3 | 75 | 225 | 75 |
+| model_zero, ten seeds of block runs at three corners, to come | 30 | 5 | 150 | 19 on 8 cores |
+| model_inl, logic and flow, to come | 3 | 5 | 15 | 5 |
+
+The channel and agreement runs are each a single process of 75 CPU minutes, so a CI run takes at least that long however many cores it has, and the whole comes to about 830 core-minutes, 104 minutes on 8 cores if every core is busy. This fits the 110 minutes only if the six long runs start first, and it is far over the 30 minute aim. CI therefore still cuts each channel run at 60 minutes (`minutes = 60`), and the channel rows stay in `signoff/pending` with the figures of the whole runs made outside CI.
 
 ## Layout of the sources
 
