@@ -56,8 +56,8 @@ foreach folder $argv {
         set cpu [dict get $record cpu_s]
         set total [expr {$total + $cpu}]
         puts [format "%s %s: cpu_s = %.1f, points = %s, iterations = %s" $folder $name $cpu \
-            [expr {[dict exists $record points] ? [dict get $record points] : 0}] \
-            [expr {[dict exists $record iterations] ? [dict get $record iterations] : 0}]]
+            [expr {[dict exists $record points] ? [dict get $record points] : "not recorded"}] \
+            [expr {[dict exists $record iterations] ? [dict get $record iterations] : "not recorded"}]]
     }
 }
 puts [format "total_cpu_s = %.1f" $total]
