@@ -144,7 +144,6 @@ meas tran b_p2 when v(p2)=$&half fall=1 td=$&tr
 meas tran b_p2b when v(p2b)=$&half rise=1 td=$&tr
 meas tran b_p2d when v(p2d)=$&half fall=1 td=$&tr
 meas tran b_p2db when v(p2db)=$&half rise=1 td=$&tr
-meas tran b_stb when v(stb)=$&half fall=1 td=$&tr
 meas tran b_p1 when v(p1)=$&half rise=1 td=$&tr
 meas tran b_p1b when v(p1b)=$&half fall=1 td=$&tr
 meas tran b_p1d when v(p1d)=$&half rise=1 td=$&tr
@@ -162,7 +161,6 @@ meas tran c_p2 when v(p2)=$&half fall=1 td=$&tr1
 meas tran c_p2b when v(p2b)=$&half rise=1 td=$&tr1
 meas tran c_p2d when v(p2d)=$&half fall=1 td=$&tr1
 meas tran c_p2db when v(p2db)=$&half rise=1 td=$&tr1
-meas tran c_stb when v(stb)=$&half fall=1 td=$&tr1
 * Search R1 from the rise of RST1 on, so that an early R1 gives a negative gap.
 meas tran c_r1 when v(r1)=$&half rise=1 td=30u
 meas tran c_r1b when v(r1b)=$&half fall=1 td=30u
@@ -173,19 +171,18 @@ meas tran d_p2 when v(p2)=$&half rise=1 td=$&tf1
 meas tran d_p2b when v(p2b)=$&half fall=1 td=$&tf1
 meas tran d_p2d when v(p2d)=$&half rise=1 td=$&tf1
 meas tran d_p2db when v(p2db)=$&half fall=1 td=$&tf1
-meas tran d_stb when v(stb)=$&half rise=1 td=$&tf1
 
 * gaps from the last switch of one phase to open to the first of the next to close
 let open12 = max(max(max(a_p1, a_p1b), max(a_p1d, a_p1db)), max(max(a_i2, a_i2b), max(a_i2d, a_i2db)))
 let open12 = max(open12, max(a_r2, a_r2b))
-let close12 = min(min(min(a_p2, a_p2b), min(a_p2d, a_p2db)), a_stb)
+let close12 = min(min(a_p2, a_p2b), min(a_p2d, a_p2db))
 let gap12 = close12 - open12
-let open21 = max(max(max(b_p2, b_p2b), max(b_p2d, b_p2db)), b_stb)
+let open21 = max(max(b_p2, b_p2b), max(b_p2d, b_p2db))
 let close21 = min(min(min(b_p1, b_p1b), min(b_p1d, b_p1db)), min(min(b_i2, b_i2b), min(b_i2d, b_i2db)))
 let close21 = min(close21, min(b_r2, b_r2b))
 let gap21 = close21 - open21
-let gap21_r1 = min(c_r1, c_r1b) - max(max(max(c_p2, c_p2b), max(c_p2d, c_p2db)), c_stb)
-let gap12_r1 = min(min(min(d_p2, d_p2b), min(d_p2d, d_p2db)), d_stb) - max(d_r1, d_r1b)
+let gap21_r1 = min(c_r1, c_r1b) - max(max(c_p2, c_p2b), max(c_p2d, c_p2db))
+let gap12_r1 = min(min(d_p2, d_p2b), min(d_p2d, d_p2db)) - max(d_r1, d_r1b)
 let non_overlap_ns = min(min(gap12, gap21), min(gap12_r1, gap21_r1))*1e9
 print gap12 gap21 gap12_r1 gap21_r1
 print non_overlap_ns
@@ -196,6 +193,14 @@ let dp2 = min(b_p2d, b_p2db) - max(b_p2, b_p2b)
 let bottom_plate_delay_ns = min(dp1, dp2)*1e9
 print dp1 dp2
 print bottom_plate_delay_ns
+
+* comparator strobe between the phases
+* STB rises after the phase-1 summing-node switches have opened and must lead
+* the first phase-2 switch, because Cs2 loading V1 as P2 closes flipped
+* comparator 1's decisions when the strobe came with P2.
+let strobe_lead_ns = (close12 - a_stb)*1e9
+let strobe_after_open_ns = (a_stb - max(max(a_p1, a_p1b), max(a_i2, a_i2b)))*1e9
+print strobe_lead_ns strobe_after_open_ns
 
 * edges on 1 pF
 meas tran p1_rise_s trig v(p1) val=$&lo rise=1 td=$&tr targ v(p1) val=$&hi rise=1 td=$&tr

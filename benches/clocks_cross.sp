@@ -217,7 +217,7 @@ let worst = max(worst, max(d2_tr, d2_tf))
 let worst_delay_ns = worst*1e9
 print flips worst_delay_ns
 
-* measure the phase gaps at this crossing, both polarities and the strobe
+* measure the phase gaps at this crossing, both polarities, and the strobe lead
 meas tran a_p1 when v(p1)=$&half fall=1 td=30u
 meas tran a_p1b when v(p1b)=$&half rise=1 td=30u
 meas tran a_p1d when v(p1d)=$&half fall=1 td=30u
@@ -231,18 +231,18 @@ meas tran b_p2 when v(p2)=$&half fall=1 td=55u
 meas tran b_p2b when v(p2b)=$&half rise=1 td=55u
 meas tran b_p2d when v(p2d)=$&half fall=1 td=55u
 meas tran b_p2db when v(p2db)=$&half rise=1 td=55u
-meas tran b_stb when v(stb)=$&half fall=1 td=55u
 meas tran b_p1 when v(p1)=$&half rise=1 td=55u
 meas tran b_p1b when v(p1b)=$&half fall=1 td=55u
 meas tran b_p1d when v(p1d)=$&half rise=1 td=55u
 meas tran b_p1db when v(p1db)=$&half fall=1 td=55u
-let gap12 = min(min(min(a_p2, a_p2b), min(a_p2d, a_p2db)), a_stb) - max(max(a_p1, a_p1b), max(a_p1d, a_p1db))
-let gap21 = min(min(b_p1, b_p1b), min(b_p1d, b_p1db)) - max(max(max(b_p2, b_p2b), max(b_p2d, b_p2db)), b_stb)
+let gap12 = min(min(a_p2, a_p2b), min(a_p2d, a_p2db)) - max(max(a_p1, a_p1b), max(a_p1d, a_p1db))
+let gap21 = min(min(b_p1, b_p1b), min(b_p1d, b_p1db)) - max(max(b_p2, b_p2b), max(b_p2d, b_p2db))
 let non_overlap_ns = min(gap12, gap21)*1e9
 let dp1 = min(a_p1d, a_p1db) - max(a_p1, a_p1b)
 let dp2 = min(b_p2d, b_p2db) - max(b_p2, b_p2b)
 let bottom_plate_delay_ns = min(dp1, dp2)*1e9
-print non_overlap_ns bottom_plate_delay_ns
+let strobe_lead_ns = (min(min(a_p2, a_p2b), min(a_p2d, a_p2db)) - a_stb)*1e9
+print non_overlap_ns bottom_plate_delay_ns strobe_lead_ns
 
 shell python3 -c "import os;p=open('/proc/%d/stat'%os.getppid()).read().split(')')[1].split()[1];s=open('/proc/'+p+'/stat').read().split(')')[1].split();print('cpu_s = %.2f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"
 .endc

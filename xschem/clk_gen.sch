@@ -76,7 +76,8 @@ T {1 pF in under 10 ns} 1540 4850 0 0 0.15 0.15 {}
 T {1 pF in under 10 ns} 1800 4850 0 0 0.15 0.15 {}
 T {1 pF in under 10 ns} 2060 4850 0 0 0.15 0.15 {}
 T {1 pF in under 10 ns} 2320 4850 0 0 0.15 0.15 {}
-T {0.3 pF in about 10 ns} 2580 4850 0 0 0.15 0.15 {}
+T {strobes as P1D opens, before P2 closes} 2580 4850 0 0 0.15 0.15 {}
+T {Cs2 loading V1 at P2 flipped decisions} 2580 4880 0 0 0.15 0.15 {}
 T {0.3 pF in about 10 ns} 2840 4850 0 0 0.15 0.15 {}
 T {RST1 and RST2 taken in phase 2, held through phase 1} 0 5620 0 0 0.3 0.3 {}
 T {open in phase 2} -20 5850 0 0 0.15 0.15 {}
@@ -444,12 +445,12 @@ C {lab_pin.sym} 2360 4830 0 1 {name=l249 lab=P2D}
 C {lab_pin.sym} 2360 4800 0 1 {name=l250 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 4800 0 0 {name=MNSTB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 4770 0 1 {name=l251 lab=STB}
-C {lab_pin.sym} 2580 4800 0 0 {name=l252 lab=P2B}
+C {lab_pin.sym} 2580 4800 0 0 {name=l252 lab=P1D}
 C {lab_pin.sym} 2620 4830 0 1 {name=l253 lab=VSS}
 C {lab_pin.sym} 2620 4800 0 1 {name=l254 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2860 4800 0 0 {name=MPSTB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2880 4770 0 1 {name=l255 lab=VDDA}
-C {lab_pin.sym} 2840 4800 0 0 {name=l256 lab=P2B}
+C {lab_pin.sym} 2840 4800 0 0 {name=l256 lab=P1D}
 C {lab_pin.sym} 2880 4830 0 1 {name=l257 lab=STB}
 C {lab_pin.sym} 2880 4800 0 1 {name=l258 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 5800 0 0 {name=MNTRST1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
