@@ -20,11 +20,11 @@
 .param half = 25u
 .param start = 60u
 .param edge = 20n
-.param shift = 10n
-.param open = 130n
-.param late = 62n
-.param close = 277n
-.param revdelay = 193n
+.param shift = 13n
+.param open = 17n
+.param late = 61n
+.param close = 172n
+.param revdelay = 81n
 .param fall = {start + half}
 
 * supplies
@@ -35,12 +35,12 @@ vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio=0
 
 * phases with the clock generator's timing at tt
-* Early copies open 130 ns after a CLK edge and delayed copies 62 ns later, the
-* other phase closes 277 ns after it, and the level-shifted controls follow the
-* edge by 10 ns, as the clock block gives them in a channel run. FORCE must lead
-* the opening of phase 1, as it does there. The clock is held low until the
-* first settling cycle, so phase 2 is on through power-down. Each phase drives
-* its net through 1 kOhm.
+* The clocks bench at tt gives these delays from the start of a CLK edge: the
+* closing phase opens after 17 ns and its delayed copy 61 ns later, the other
+* phase and its delayed copy close after 172 ns, and the level-shifted controls
+* follow the edge by 13 ns. FORCE must lead the opening of phase 1, as it does
+* there. The clock is held low until the first settling cycle, so phase 2 is on
+* through power-down. Each phase drives its net through 1 kOhm.
 vp1 sp1 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open - edge} {period})
 vp1b sp1b 0 pulse({vdd} 0 {start + close} {edge} {edge} {half - close + open - edge} {period})
 vp1d sp1d 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open + late - edge} {period})
@@ -81,7 +81,7 @@ cwforce force 0 10f
 
 * reversal in the second half of each conversion
 * REV rises at the falling edge of cycles 15 and 31 and falls 8 cycles later.
-* The amplifier takes it at once, the integrator 193 ns after the next rising edge.
+* The amplifier takes it at once, the integrator 81 ns after the next rising edge.
 vreva sreva 0 pulse(0 {vdd} {fall + 15 * period + shift} {edge} {edge} {8 * period - edge} {16 * period})
 vrevab srevab 0 pulse({vdd} 0 {fall + 15 * period + shift} {edge} {edge} {8 * period - edge} {16 * period})
 vrevi srevi 0 pulse(0 {vdd} {start + 16 * period + revdelay} {edge} {edge} {8 * period - edge} {16 * period})
@@ -138,5 +138,6 @@ meas tran v1_last_bridge_g16 find v1 at=1209u
 meas tran v1_first_bridge_g24 find v1 at=1609u
 meas tran v1_last_bridge_g24 find v1 at=2009u
 print vcm_settle_v v1_first_bridge_g16 v1_last_bridge_g16 v1_first_bridge_g24 v1_last_bridge_g24
+
 .endc
 .end
