@@ -123,7 +123,7 @@ xcomp1 vdda 0 v1p v1n stb force d1 d1b comp
 
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(vcm)
+save v(v1p) v(v1n) v(vcm) v(top)
 tran 100n 2.01m 0 1u
 rusage all
 
@@ -139,5 +139,19 @@ meas tran v1_first_bridge_g24 find v1 at=1609u
 meas tran v1_last_bridge_g24 find v1 at=2009u
 print vcm_settle_v v1_first_bridge_g16 v1_last_bridge_g16 v1_first_bridge_g24 v1_last_bridge_g24
 
+* read V1 after each reset and after the fifth integration, and the excitation
+* V1 after the fifth integration holds one reference step, whose error the
+* channel's raw offset carries and the figure above does not.
+meas tran v1_first_bridge_g16_reset find v1 at=509u
+meas tran v1_last_bridge_g16_reset find v1 at=909u
+meas tran v1_first_bridge_g24_reset find v1 at=1309u
+meas tran v1_last_bridge_g24_reset find v1 at=1709u
+meas tran v1_first_bridge_g16_odd find v1 at=759u
+meas tran v1_last_bridge_g16_odd find v1 at=1159u
+meas tran v1_first_bridge_g24_odd find v1 at=1559u
+meas tran v1_last_bridge_g24_odd find v1 at=1959u
+meas tran vexc_v find v(top) at=2009u
+print v1_first_bridge_g16_reset v1_last_bridge_g16_reset v1_first_bridge_g24_reset v1_last_bridge_g24_reset
+print v1_first_bridge_g16_odd v1_last_bridge_g16_odd v1_first_bridge_g24_odd v1_last_bridge_g24_odd vexc_v
 .endc
 .end

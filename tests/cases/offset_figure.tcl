@@ -44,3 +44,38 @@ foreach gains {{-gains 16,20} {-gains 16 -zero-gains 24} {-zero-gains 16} {-gain
     lassign [run offset_figure.tcl -log [file join $cases known.log] {*}$gains -integrations 12] status figures
     check "offset_log_rejects {$gains}" {$status != 0 && ![dict exists $figures offset_uv]}
 }
+
+# Check the channel prediction from the per-reset, per-integration and reference parts
+# known.log splits 60 uV at gain 16 into 62.5 uV of integrations, -1 uV of
+# resets and 3.125 uV of reference error at halves of 32, and -20 uV at gain 24
+# into -22.5, 1 and -4.1667 uV. The shorted-input pair has its reference step
+# of the other sign and no error.
+lassign [run offset_figure.tcl -log [file join $cases known.log] -gains 16,24 -zero-gains 16 -integrations 12 -channel-half 32] status figures
+check offset_channel_known {$status == 0 && abs([dict get $figures offset_channel_g16_uv] - 64.625) < 0.01
+    && abs([dict get $figures offset_channel_g16_integration_uv] - 62.5) < 0.01
+    && abs([dict get $figures offset_channel_g16_reset_uv] + 1) < 0.01
+    && abs([dict get $figures offset_channel_g16_reference_uv] - 3.125) < 0.01
+    && abs([dict get $figures offset_channel_g24_uv] + 25.6667) < 0.01
+    && abs([dict get $figures offset_channel_g24_reference_uv] + 4.1667) < 0.01
+    && abs([dict get $figures offset_channel_uv] - 64.625) < 0.01
+    && abs([dict get $figures offset_zero_channel_uv] - 0.5208) < 0.001
+    && abs([dict get $figures offset_uv] - 60) < 0.01}
+lassign [run offset_figure.tcl -log [file join $cases known.log] -gains 16 -integrations 12 -channel-half 16] status figures
+check offset_channel_half16 {$status == 0 && abs([dict get $figures offset_channel_g16_uv] - 66.8155) < 0.01}
+lassign [run offset_figure.tcl -log [file join $cases swapped.log] -gains 24,16 -integrations 12 -channel-half 32] status figures
+check offset_channel_gain24_worst {$status == 0 && abs([dict get $figures offset_channel_uv] + 60) < 0.01
+    && abs([dict get $figures offset_channel_g16_uv] - 20) < 0.01}
+lassign [run offset_figure.tcl -log [file join $cases known.log] -gains 16,24 -integrations 12] status figures
+check offset_channel_only_when_asked {$status == 0 && ![dict exists $figures offset_channel_uv]}
+
+# Check that a missing or garbled part of the prediction fails
+foreach name {no_reset no_step no_excitation garbled_odd} {
+    lassign [run offset_figure.tcl -log [file join $cases $name.log] -gains 16,24 -integrations 12 -channel-half 32] status figures
+    check offset_channel_rejects_$name {$status != 0 && ![dict exists $figures offset_uv] && ![dict exists $figures offset_channel_uv]}
+}
+foreach arguments {{-channel-half 7} {-channel-half 0} {-channel-half x} {-integrations 11 -channel-half 32}} {
+    lassign [run offset_figure.tcl -log [file join $cases known.log] -gains 16,24 -integrations 12 {*}$arguments] status figures
+    check "offset_channel_rejects {$arguments}" {$status != 0 && ![dict exists $figures offset_channel_uv]}
+}
+lassign [run offset_figure.tcl -first 1e-3 -last 1e-3 -gain 20 -integrations 14 -channel-half 32] status figures
+check offset_channel_rejects_pair {$status != 0 && ![dict exists $figures offset_uv]}
