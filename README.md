@@ -39,7 +39,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.4, 6.7 and 8.6 uV/V at the worst seed of tt, ss_cold and ff_hot, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.496 to 1.504 V at tt (1.040 to 1.048 V at ss_cold, 1.797 to 1.803 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot, where the offset bench at gain 20 reads about 15 uV at tt, so the two still differ by 6 uV. At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. The cause is not found. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.4, 6.7 and 8.6 uV/V at the worst seed of tt, ss_cold and ff_hot, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.496 to 1.504 V at tt (1.040 to 1.048 V at ss_cold, 1.797 to 1.803 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot. The offset bench predicts 19.3 uV for the same conversion at tt and gain 20, 1.8 uV from the channel (see Benches). At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. The cause is not found. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -117,7 +117,7 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 `signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity.
 
-The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The offset bench takes its phase timing from the previous clock generator, measured at tt, and has not been timed again on the present one. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
+The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 1.8% short of Vexc x 4/53 while REVI is low and 0.25% short while it is high (0.01% on the schematic cells). The cause is not found. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
 ## Set-up
 
@@ -135,7 +135,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | bench | what it runs | figures |
 |---|---|---|
 | channel | whole channel from a supply ramp and PD, sequencer in Icarus through d_cosim, wake-up, a shorted-input conversion and a conversion at +75% of full scale, gain 20, halves of 32 | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua`; D and Doff of each half beside the ideal ones, their exact values D + V2/Vr with V2 read after the final strobe, and the exact raw offset `offset_raw_uv` (`scripts/channel_error.tcl`) |
-| offset | amplifier and both integrators with both comparators, phases from sources with the clock generator's tt timing (measured on the previous generator), the DAC on the bridge top and bottom driven by comparator 1, the channel's wake-up, then 8 + 8 cycles at gain 16 and 8 + 8 at gain 24 on the balanced bridge | `offset_g16_uv`, `offset_g24_uv` and the larger magnitude `offset_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v` |
+| offset | amplifier, integrator 1 and comparator 1, phases from sources with the clock generator's tt timing (measured by the clocks bench), the DAC on the bridge top and bottom driven by comparator 1, the channel's wake-up, then 8 + 8 cycles at gain 16 and 8 + 8 at gain 24 on the balanced bridge | `offset_g16_uv`, `offset_g24_uv` and the larger magnitude `offset_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v`; the predicted raw offset of the channel bench's conversion `offset_channel_g16_uv`, `offset_channel_g24_uv` and their larger magnitude `offset_channel_uv`, each with its three parts |
 | gain | amplifier at `{gain}` with its Cs1 load, two bridge imbalances, both REV states | `error_pct` |
 | noise | `.noise` of the amplifier in phase 2 plus the sampled kT/C, averaged over one conversion (an estimate) | `input_uv` |
 | amp_ota_ac | amplifier OTA loop gain in both phase configurations | `pm_deg`, each phase |
@@ -145,6 +145,18 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | powerdown | supply current of bias_gen in PD | `idd_na` |
 
 The channel bench feeds the sequencer through adc_bridge models with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1) with gear integration and reltol = 1e-4: every looser setting that was tried (trtol 7, reltol 3e-4 or 1e-3 with gear or trap, chgtol 1e-13 or 1e-12) stopped with "timestep too small" during the supply ramp or in the first active cycle. The bridge nets carry 2 pF of pad and board capacitance. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
+
+The offset figure reads V1 after the sixth integration of each half, where the decisions add up to zero, so it leaves out the reference step. The channel's unquantised raw offset (D + V2/Vr) x Vr/(G M) sums V1 after every integration of a half, as integrator 2 does, so it also weights the residue left at the reset and the error of each reference step that the forced first decision leaves in V1. The offset bench therefore reads V1 after each reset (V0) and after the fifth integration (V5) as well. With the sixth reading V6 and Vr = Vexc x Cref/53, each half has a per-integration part s = (V6 - V0)/6 and a reference error e = Vr - |V0 + 5 s - V5|. For a conversion in halves of H cycles the raw offset is the mean over both halves of s + 2 V0/(H - 2) + e/(H - 1), divided by G, on the assumption that the channel's decisions follow the ideal modulator's (+1, -1, and so on, from the forced one). `scripts/offset_figure.tcl -channel-half 32` prints it beside the offset figure. The runs below, all at tt, gain 20 and ZERO = 1, test this against the channel.
+
+| run | halves | offset figure | raw offset | CPU s | points | iterations |
+|---|---|---|---|---|---|---|
+| channel bench, commit 3dabac3 | 32 | | +21.1 uV | about 7440 | 374502 | |
+| copy of the offset bench at gain 20 in place of 16, predicted from its parts | 8 | 14.92 uV | +19.35 uV | 279.6 | 54331 | 168533 |
+| copy of the offset bench with integrator 2 and comparator 2 driven as in the channel, D + V2/Vr | 8 | 14.96 uV | +30.51 uV | 448.0 | 38157 | 121051 |
+| the same | 16 | 15.52 uV | +22.79 uV | 620.9 | 63142 | 200041 |
+| the same | 32 | 15.71 uV | +19.22 uV | 1082 | 113038 | 357859 |
+
+The parts of the first run are +16.08 uV for the integrations, -0.46 uV for the resets and +3.73 uV for the reference error. The prediction from the halves of 8 gives 22.83 uV for halves of 16 and 19.37 uV for halves of 32, within 0.15 uV of the runs with integrator 2. Integrator 2 itself adds 0.15 uV at halves of 8 (D + V2/Vr against the sum of the V1 samples).
 
 The clock bench runs in CI as well, where three rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`). Four more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
 
