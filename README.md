@@ -156,7 +156,7 @@ The offset figure reads V1 after the sixth integration of each half, where the d
 | the same | 16 | 15.52 uV | +22.79 uV | 620.9 | 63142 | 200041 |
 | the same | 32 | 15.71 uV | +19.22 uV | 1082 | 113038 | 357859 |
 
-The parts of the first run are +16.08 uV for the integrations, -0.46 uV for the resets and +3.73 uV for the reference error. The prediction from the halves of 8 gives 22.83 uV for halves of 16 and 19.37 uV for halves of 32, within 0.15 uV of the runs with integrator 2. Integrator 2 itself adds 0.15 uV at halves of 8 (D + V2/Vr against the sum of the V1 samples). A copy of the channel deck at halves of 8 with the sequencer replaced by sources (tt, 840.5 CPU s, 56209 points, 178816 iterations) stopped with "timestep too small" at 1.06 ms, but its first half gives a per-integration part of 0.325 mV at V1 against 0.307 mV, a reset part of -0.710 mV against -0.666 mV and a reference step 1.77% short against 1.80%. Scaled to halves of 32, the clock block adds about 1 uV to the prediction and leaves about 0.8 uV of the difference to the channel unexplained.
+The parts of the first run are +16.08 uV for the integrations, -0.46 uV for the resets and +3.73 uV for the reference error. The prediction from the halves of 8 gives 22.83 uV for halves of 16 and 19.37 uV for halves of 32, within 0.15 uV of the runs with integrator 2. Integrator 2 itself adds 0.15 uV at halves of 8 (D + V2/Vr against the sum of the V1 samples). The rest comes mostly from the clock block. A copy of the channel deck at halves of 8 with the sequencer replaced by sources (tt, gain 20, ZERO = 1, 200 ns maximum step, 1042 CPU s, 65218 points, 206078 iterations) stopped with "timestep too small" at 1.21 ms, in the last tail cycle, after every V1 reading that the prediction needs. Its parts give 20.20 uV for halves of 32 (17.13 uV of integrations, -0.57 uV of resets, +3.64 uV of reference error), 0.9 uV from the channel. The per-integration part is 0.326 and 0.360 mV at V1 in the two halves, against 0.307 and 0.337 mV with phase sources.
 
 The clock bench runs in CI as well, where three rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`). Four more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
 
