@@ -68,9 +68,9 @@ vr1b sr1b 0 pulse({vdd} 0 {start + 8 * period + close} {edge} {edge} {half - clo
 rr1 sr1 r1 1k
 rr1b sr1b r1b 1k
 
-* comparator strobe with phase 2, FORCE1 for the cycle after each reset
-vstbc sstbc 0 pulse(0 {vdd} {fall + close} {edge} {edge} {half - close + open - edge} {period})
-vstb sstb sstbc pwl(0 0 10u {vdd} {start + open} {vdd} {start + open + edge} 0)
+* comparator strobe from P1D opening to P1D closing, FORCE1 for the cycle after each reset
+vstbc sstbc 0 pulse(0 {vdd} {fall + open + late} {edge} {edge} {half - open - late + close - edge} {period})
+vstb sstb sstbc pwl(0 0 10u {vdd} {start + close} {vdd} {start + close + edge} 0)
 vforce sforce 0 pulse(0 {vdd} {fall + 8 * period + shift} {edge} {edge} {period - edge} {8 * period})
 rstb sstb stb 1k
 rforce sforce force 1k

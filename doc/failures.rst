@@ -131,6 +131,10 @@ Channel offset
   These are 6.4, 5.8 and 7.1 uV/V at gain 16, under the 15 uV/V limit and above the 5 uV/V target. What is left is a per-integration residue of about 0.3 mV at V1 from the drawn first integrator (0 on the schematic cells), which reversal does not cancel because it enters after the amplifier.
 - Without the dummy on XN the steering device loaded XP alone, and ``comp_force`` at tt gave a free decision of -1 for +1 mV at the input and failed ``forced_ok``: the extra drain load on XP is a comparator offset beyond 1 mV. The dummy is back with its source on VSS, not on TAIL, and ``comp_force`` at tt then gives forced_ok = 1, the forced decision 9.2 ns after the strobe and release 10.8 ns after the next one.
 
+- The offset bench at gain 20, ZERO = 1 and halves of 8 read 15.0 uV, against +21.1 uV from the channel's shorted-input conversion in halves of 32 at tt. Timing the phase sources from the present clock generator moved it to 14.96 uV, and 5 ns phase edges to 14.70 uV, so timing was not the cause. The bench figure reads V1 after six integrations, where the decisions add up to zero. The channel sums V1 after every integration, so it also weights the residue left at the reset (2/(H-2) a half) and the error of the reference step in every sample after an odd count of decisions (1/(H-1)). The bench now reads V1 after each reset and after the fifth integration, and ``offset_figure.tcl -channel-half 32`` predicts the channel's raw offset from the three parts: 19.35 uV at tt, gain 20 (16.08 uV from integrations, -0.46 uV from resets, +3.73 uV from the reference error), 1.8 uV from the channel. A copy with integrator 2 and comparator 2 gave D + V2/Vr of 30.51, 22.79 and 19.22 uV at halves of 8, 16 and 32, where the parts predict 30.3, 22.83 and 19.37 uV.
+- A copy of the channel deck at halves of 8 with the sequencer replaced by sources stopped with "timestep too small" (node inp) at 1.06 ms, and with a 200 ns maximum step at 1.21 ms, after every V1 reading the prediction needs. Its parts give 20.20 uV for halves of 32, 0.9 uV from the channel, so the clock block accounts for about 0.85 uV of the difference.
+- The reference step of the drawn first integrator is 1.80% short of Vexc x 4/53 while REVI is low and 0.25% short while it is high (0.01% on the schematic cells). The cause is not found. Because it changes with the chopper state, a coupling between the summing and output nets across the chopper is the likely place. Integrator 2 takes its full step, so the shortfall acts as a mismatch between the two stages' references. It adds 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. There is no fix yet.
+
 Simulation cost
 ---------------
 
