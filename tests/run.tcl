@@ -32,6 +32,7 @@ source [file join $root tests cases ideal_code.tcl]
 source [file join $root tests cases offset_figure.tcl]
 source [file join $root tests cases channel_error.tcl]
 source [file join $root tests cases bench_cost.tcl]
+source [file join $root tests cases loop_gain.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
