@@ -73,6 +73,9 @@ DR25   serious   D - Doff is even, so the calibrated code moves in steps of    T
                  6.65 LSB at gain 20, and a 0.2% gain error is half a step.    offset under 15 uV/V; a finer step is bought if two steps     gain error of +-0.2% and comparator offsets (0, 1 or 2 steps).
                                                                                appear.                                                       Channel runs: the whole-channel runs at tt and ff_hot in the
                                                                                                                                              README.
+                                                                                                                                             ``loop_gain`` fits each integrator's step and predicts the
+                                                                                                                                             gain error at halves of 32: +0.28% at tt and +0.29% at ff_hot
+                                                                                                                                             on the drawn int1, -0.06% on schematic cells (README).
 DR26   serious   The 4 LSB agreement row is smaller than one step, so the      The model takes residues at the gain it runs at, matched to   Open: the model and the agreement bench are not built
                  model must reproduce D and Doff exactly.                      the channel's exact raw offset within about 0.05 count.       (``signoff/pending``).
 DR27   serious   Agreement within one step of Doff passes a broken bench, and  The channel prints its exact raw offset, and the offset       At tt, gain 20, the offset bench with phase sources reads 15.0
