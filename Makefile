@@ -77,6 +77,8 @@ review-runs: all
 	signoff sim signoff/todzero.toml comp_force --corner tt
 	signoff sim signoff/todzero.toml amp_wake --corner ss_cold
 	signoff sim signoff/todzero.toml int1_step --corner tt
+	signoff sim signoff/todzero.toml loop_gain --corner tt
+	signoff sim signoff/todzero.toml loop_gain --corner ff_hot
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | channel_offset_raw (stretch) | reported | 3 LSB | | 3 LSB | drawn | channel |
 | supply_current | at most 60 uA | 23.8 uA | | | drawn | channel |
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
-| channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | +0.29% (missed) | | +0.31% (missed), whole channel +0.18% | drawn | loop_gain |
+| channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | +0.28% (missed) | | +0.29% (missed), whole channel +0.18% | drawn | loop_gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
 | int_ota_pm | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn | int_ota_ac |
 | int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn cells alone | int1 `int_ota_ac` |
@@ -182,7 +182,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 
 The channel bench feeds the sequencer through adc_bridge models with one threshold on every logic input, because an edge that passes through an unknown state is a second clock edge to the sequencer. It also keeps ngspice's XSPICE step control (trtol = 1) with gear integration and reltol = 1e-4: every looser setting that was tried (trtol 7, reltol 3e-4 or 1e-3 with gear or trap, chgtol 1e-13 or 1e-12) stopped with "timestep too small" during the supply ramp or in the first active cycle. The bridge nets carry 2 pF of pad and board capacitance. The offset bench does without the clock block and the sequencer, so that its thirty mismatch runs fit in CI, and sets trtol = 1 for the same reason.
 
-The clock bench runs in CI as well, where three rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`). Four more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold) and `int1_step` (integrator 1 and its comparator against the ideal update). `make review-runs` runs them at the corners below.
+The clock bench runs in CI as well, where three rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`). Five more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold), `int1_step` (integrator 1 and its comparator against the ideal update) and `loop_gain` (the steps of both integrators and the channel's predicted gain error). `make review-runs` runs them at the corners below.
 
 | run | figures |
 |---|---|
@@ -191,6 +191,7 @@ The clock bench runs in CI as well, where three rows hold its phase timing (`clo
 | `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), the forced decision 9.2 ns after the strobe, release 10.8 ns after the next one |
 | `amp_wake` at ss_cold | from clamped ground nodes the output common mode is within 6.2 mV after eight settling cycles, gain 20.000 (DR6) |
 | `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal |
+| `loop_gain` at tt and ff_hot | predicted gain error +0.28% and +0.29% on the drawn int1 (see Gain error) |
 
 `int1_step` ran before the comparator's input pair was made 1% unequal, and `amp_wake` and `int1_step` ran before the first integrator was drawn and before the comparator took FORCE at its strobe. Neither has been run again since. The `clocks_cross` rows come from `signoff sim` runs on the clock generator of three events an edge, and `comp_force` from a run on the comparator with FORCE at its strobe and the dummy on XN.
 
