@@ -26,7 +26,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | channel_offset_raw (stretch) | reported | 3 LSB | | 3 LSB | drawn | channel |
 | supply_current | at most 60 uA | 23.8 uA | | | drawn | channel |
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
-| channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | +0.28% (missed) | | +0.29% (missed), whole channel +0.18% | drawn | loop_gain |
+| channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | +0.28% (missed) | +0.25% (missed) | +0.29% (missed), whole channel +0.18% | drawn | loop_gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
 | int_ota_pm | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn | int_ota_ac |
 | int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn cells alone | int1 `int_ota_ac` |
@@ -118,19 +118,19 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 The channel's D - Doff holds the input exactly only if integrator 1 meets two conditions: Cs1/Cref1 must be 53/4, and its scale, Cref1 x Vexc / (Ci1 x Vr), must be 1. The second condition matters because comparator 2 counts the sum of V1 in units of Vr, so a scale error weights the integrator-2 part of D wrongly, by an amount that follows the mean of V1 and therefore the input. The `loop_gain` bench measures both. It reads V1, V2 and the amplifier output at the end of every phase 2 and the decisions of every phase 1, and fits V1(k+1) - V1(k) = a x Vamp - beta x D1 x Vr + c for each half over both of its conversions, and V2 likewise. `scripts/loop_gain.tcl` then runs the channel's sequence at halves of 32 with the fitted steps and ideal comparators, and prints the gain error with each part alone. A step whose phase 2 holds the amplifier's reversal is left out of the fit, because the Cs1 bottom plates couple the reversed output into the held V1.
 
-| figure | tt | ff_hot | ff_hot, schematic cells |
-|---|---|---|---|
-| Cs1/Cref1 error, first and second half | +0.48%, +0.48% | +0.52%, +0.52% | -0.01%, -0.01% |
-| scale of integrator 1, first and second half | -1.79%, -0.25% | -1.98%, -0.28% | -0.01%, -0.01% |
-| ratio of integrator 2, worst half | -0.003% | -0.006% | +0.03% |
-| first amplifier output of the second half | -1.17% | -1.68% | -1.67% |
-| predicted gain error, halves of 32 | +0.28% | +0.29% | -0.06% |
-| from Cs1/Cref1 alone | +0.48% | +0.52% | -0.01% |
-| from the scale of integrator 1 alone | -0.15% | -0.17% | -0.002% |
-| from integrator 2 alone | -0.0003% | -0.0006% | +0.005% |
-| from the first amplifier output alone | -0.04% | -0.05% | -0.05% |
+| figure | tt | ss_cold | ff_hot | ff_hot, schematic cells |
+|---|---|---|---|---|
+| Cs1/Cref1 error, first and second half | +0.48%, +0.48% | +0.43%, +0.43% | +0.52%, +0.52% | -0.01%, -0.01% |
+| scale of integrator 1, first and second half | -1.79%, -0.25% | -1.64%, -0.23% | -1.98%, -0.28% | -0.01%, -0.01% |
+| ratio of integrator 2, worst half | -0.002% | -0.010% | -0.006% | +0.03% |
+| first amplifier output of the second half | -1.17% | -1.12% | -1.68% | -1.67% |
+| predicted gain error, halves of 32 | +0.28% | +0.25% | +0.29% | -0.06% |
+| from Cs1/Cref1 alone | +0.48% | +0.43% | +0.52% | -0.01% |
+| from the scale of integrator 1 alone | -0.15% | -0.14% | -0.17% | -0.002% |
+| from integrator 2 alone | -0.0003% | -0.002% | -0.0006% | +0.005% |
+| from the first amplifier output alone | -0.04% | -0.04% | -0.05% | -0.05% |
 
-Both errors of integrator 1 come from coupling in the drawn cells, and neither appears with the schematic cells. Cs1 carries about 10 fF more coupling between its bottom-plate and top-plate wiring than 53/4 times that of Cref1, which is 0.76 fF on Cref1 at both corners because the MIM units follow the corner and the wiring does not. Most of it is the CSBP line beside the TOPP line in the int1_sw channel (14.4 fF a side). In the same channel the OTA input line OIN runs between OOP and V1P, and OIP between V1N and OON (30 fF a side). With REVI = 0 these couplings lie across Ci1 and add about 28 fF to it, and with REVI = 1 they cross over and take about 4 fF away, so the scale of integrator 1 differs by 1.6% between the halves. The integrator OTA's finite gain, integrator 2 and the reference at the bridge top and bottom (ideal sources in every bench) give no part above 0.01%. The first amplifier output after the reversal is low because C3 still holds the old polarity (see Open items).
+Both errors of integrator 1 come from coupling in the drawn cells, and neither appears with the schematic cells. Cs1 carries about 10 fF more coupling between its bottom-plate and top-plate wiring than 53/4 times that of Cref1, which is 0.73 to 0.76 fF on Cref1 at every corner because the MIM units follow the corner and the wiring does not. Most of it is the CSBP line beside the TOPP line in the int1_sw channel (14.4 fF a side). In the same channel the OTA input line OIN runs between OOP and V1P, and OIP between V1N and OON (30 fF a side). With REVI = 0 these couplings lie across Ci1 and add about 28 fF to it, and with REVI = 1 they cross over and take about 4 fF away, so the scale of integrator 1 differs by 1.6% between the halves. The integrator OTA's finite gain, integrator 2 and the reference at the bridge top and bottom (ideal sources in every bench) give no part above 0.01%. The first amplifier output after the reversal is low because C3 still holds the old polarity (see Open items).
 
 The prediction uses ideal comparators. In the bench's bridge conversion at ff_hot on the drawn cells, comparator 1 decided -1 twice on V1 = +133 mV (0.49 Vr), where the schematic cells decide +1, so V1 reached 2 Vr. A probe of that strobe on a 2 ns grid (a cut copy of the bench, 174 CPU s) shows V1 falling from +133 mV to -28 mV while STB rises, within 12 ns of P2 closing, and coming back within 0.4 us. V2 falls by 190 mV at the same edge, under comparator 2's strobe. With a comparator-1 threshold of that size the prediction gives +0.24%, nearer the +0.18% of the whole channel. Wrong decisions alone leave D - Doff exact, but with a scale error of integrator 1 they move it, and they double the swing of V1. The part of the drawn int1 that makes this dip is not found yet, and a strobe about 0.5 us after P2 closes would avoid it.
 
@@ -141,16 +141,16 @@ The fix is a change to the layout of int1 (`layout/int1.tcl`, checked in `signof
 
 The first amplifier output after the reversal needs REV at the amplifier one cycle earlier, at the falling edge of the last integration cycle of the first half, while the integrators still take it in the reset cycle. That output then feeds only the tail cycle's integration, which the reset discards. This changes the sequencer and the clock generator. A copy of the bench with these three changes emulated (the chopper couplings taken out by negative capacitors, 0.70 fF added between CRBP and TOPP and between CRBN and TOPN, REVA one cycle earlier) gives the figures below.
 
-| figure | tt | ff_hot |
-|---|---|---|
-| Cs1/Cref1 error, first and second half | +0.028%, +0.025% | +0.028%, +0.025% |
-| scale of integrator 1, first and second half | -0.005%, 0.000% | -0.007%, -0.002% |
-| first amplifier output of the second half | -0.008% | -0.016% |
-| predicted gain error, halves of 32 | +0.025% | +0.025% |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cs1/Cref1 error, first and second half | +0.028%, +0.025% | +0.023%, +0.020% | +0.028%, +0.025% |
+| scale of integrator 1, first and second half | -0.005%, 0.000% | -0.005%, -0.001% | -0.007%, -0.002% |
+| first amplifier output of the second half | -0.008% | -0.006% | -0.016% |
+| predicted gain error, halves of 32 | +0.025% | +0.019% | +0.025% |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (+0.18% in the whole channel at ff_hot, +0.28% and +0.29% predicted by `loop_gain` at tt and ff_hot) until int1 is redrawn as described under Gain error.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (+0.18% in the whole channel at ff_hot, +0.25% to +0.29% predicted by `loop_gain` at the three corners) until int1 is redrawn as described under Gain error.
 
 The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The offset bench takes its phase timing from the previous clock generator, measured at tt, and has not been timed again on the present one. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
@@ -203,7 +203,7 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 |---|---|---|---|---|---|
 | channel, whole run (137 cycles) | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
 | channel, 800 us (16 cycles) | 562 s | 549 s | | 40630 and 39707 | `signoff sim` of a cut copy, clock generator of three events an edge, pivtol 1e-20 at ss_cold |
-| loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | | 853 s | 80199 and 79506 | `signoff sim` beside other runs, drawn cells |
+| loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | 1515 s | 853 s | 80199, 72405 and 79506 | `signoff sim` beside other runs, drawn cells |
 | offset, one seed | 313 to 397 s | 405 to 448 s | 299 to 366 s | about 55000, 49000 and 55000 | CI |
 | clocks | 29.7 s | 38.9 s | 27.5 s | | CI |
 | gain, three gains | 114 s | 109 s | 105 s | | CI |
