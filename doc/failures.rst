@@ -96,6 +96,9 @@ First integrator layout
 - The dummy units' top plates did not connect in LVS. A TopVia1 area of 0.6 um yields no cut, because Magic places 0.42 um cuts 0.1 um inside the area. The areas are 0.62 um.
 - KLayout reported M5.f at the empty slots of the outer columns: Metal5 wider than 5 um with more than 10 um of parallel run needs 0.6 um of space. The VSS fill keeps 0.6 um from the next column.
 
+- The channel's gain error before calibration was +0.18% at ff_hot against the 0.05% budget, and the ``loop_gain`` bench predicts +0.28%, +0.25% and +0.29% at tt, ss_cold and ff_hot for halves of 32 on the drawn cells (-0.06% on the schematic cells). The CSBP line runs beside TOPP in the int1_sw channel, so Cs1 carries about 10 fF more bottom-to-top coupling than 53/4 times the share of Cref1, and Cs1/Cref1 is 0.43% to 0.52% high. OIN and OIP run beside the output lines (about 30 fF a side), so with REVI = 0 that coupling sits across Ci1 and integrator 1's scale is 1.6% to 2.0% low, against 0.25% low with REVI = 1. A copy of the bench with these couplings cancelled and 0.70 fF added between each Cref1 bottom-plate line and its top-plate line, and with the amplifier reversed one cycle earlier, predicts +0.019% to +0.025%.
+- The first amplifier output after the reversal is 1.1% to 1.7% low (C3, see amp_sc), which gives -0.04% to -0.05% of gain error. Reversing the amplifier one cycle earlier, at the falling edge of the first half's last integration cycle, brings that output to within 0.016% in a copy of the bench. It needs the sequencer and clk_gen and is not made.
+- The first fit of ``loop_gain.tcl`` left 86 uV per cycle in the first half at ff_hot. A step whose phase 2 holds the amplifier's reversal carries the reversed output into the held V1 through the Cs1 bottom plates (about 0.3 mV). The script leaves those steps out.
 
 Channel offset
 --------------
@@ -148,4 +151,4 @@ channel
 
 - The whole channel at tt (attempt 2, previous clock generator and comparator) gave 33 LSB, with Doff = -5 and a raw offset of -51.6 uV, from FORCE setting the comparator latch while the DAC and reset switches were closed (see channel offset).
 - With the comparator fix and the new clock generator (attempt 3, `signoff sim` beside CI), ff_hot gave 13 LSB and Doff = +1, but tt gave -53 LSB: the first half of the bridge conversion counted D = 216 against 230, and V2 held 2.85 V after the final strobe, far outside integrator 2's range. The shorted-input conversion of the same run was exact (Doff = +1).
-- A whole run at ss_cold on the same netlists showed the cause before it stopped with "timestep too small" at 5.21 ms (4411 CPU s, 203047 points). In the bridge conversion comparator 1 decided -1 whenever V1 was +0.233 V and +1 only from +0.311 V up, so V1 ran between +0.23 and +0.47 V instead of around zero, and integrator 2, which takes V1 as its input, ramped to 2.04 V and stayed there. The new clock generator took STB from P2B, so the comparators strobed as the P2 switches closed. Cs2 loading V1 through those switches pulled V1 from +0.233 V to -0.046 V within 4 ns, before comparator 1 had regenerated. The previous generator drove STB and P2 from the same node (E2B), STB on the lighter load, and its tt run (attempt 2) did not show the failure. STB now comes from P1D, so the comparators decide once both integrators have stopped integrating and about 80 ns before P2 closes. The clocks bench reports this as ``strobe_lead_ns`` (87.6, 151.4 and 81.9 ns at tt, ss_cold and ff_hot, 67.8 ns at ss, 3.6 V, -40 C) and ``strobe_after_open_ns``, and no longer counts STB as a phase-2 switch in the non-overlap.
+- A whole run at ss_cold on the same netlists showed the cause before it stopped with "timestep too small" at 5.21 ms (4411 CPU s, 203047 points). In the bridge conversion comparator 1 decided -1 whenever V1 was +0.233 V and +1 only from +0.311 V up, so V1 ran between +0.23 and +0.47 V instead of around zero, and integrator 2, which takes V1 as its input, ramped to 2.04 V and stayed there. The new clock generator took STB from P2B, so the comparators strobed as the P2 switches closed. Cs2 loading V1 through those switches pulled V1 from +0.233 V to -0.046 V within 4 ns, before comparator 1 had regenerated. The previous generator drove STB and P2 from the same node (E2B), STB on the lighter load, and its tt run (attempt 2) did not show the failure. STB now comes from P1D, so the comparators decide once both integrators have stopped integrating and about 80 ns before P2 closes. The clocks bench reports this as ``strobe_lead_ns`` (87.6, 151.4 and 81.9 ns at tt, ss_cold and ff_hot, 67.8 ns at ss, 3.6 V, -40 C) and ``strobe_after_open_ns``, and no longer counts STB as a phase-2 switch in the non-overlap. The ``loop_gain`` bench on the drawn cells had shown the same race at ff_hot before the fix, with V1 pulled from +133 mV to -28 mV within 12 ns of P2 closing and comparator 1 deciding -1.
