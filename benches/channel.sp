@@ -61,14 +61,6 @@ xbd2 d2_in d2 vddl 0 sg13g2_buf_1
 * the fill-in tripled the cost of each iteration at ss_cold.
 .option pivtol=1e-20
 
-* raise the charge floor of the step control
-* ngspice holds a charge below chgtol to reltol x chgtol a step, 1e-18 C at the
-* default chgtol and reltol = 1e-4. The gate and junction charges of the switches,
-* clock drivers and comparators sit below that floor and set most points of each
-* edge. At 1e-13 C a run needs half the points, with the same decisions and V1, V2
-* within 12 uV of the default at every CLK edge of 800 us at tt, ss_cold and ff_hot.
-.option chgtol=1e-13
-
 .control
 set num_threads=1
 save v(vddl) v(top) valid i(vsup) v(xchannel.v1p) v(xchannel.v1n) v(xchannel.v2p) v(xchannel.v2n) v(d1) v(d2) v(phase)

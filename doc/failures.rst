@@ -146,7 +146,8 @@ Simulation cost
 - ``.option klu`` gave the same decisions as Sparse on 800 us runs at tt, ss_cold, ff_hot and a tt mismatch sample on the clock generator of 160 MOS, and cut ss_cold from 2424 to 663 CPU s. On the clock generator of 100 MOS it stopped at tt with "timestep too small" (node inp) 22 ns after the CLK rising edge at 310 us, where Sparse runs through, so it is not used. KLU also breaks ``.noise``, so it could never go into the ``[spice]`` options.
 - The channel bench stopped in the supply ramp with "timestep too small" (node inp) at tt, 3.0 V, -40 C (4.10 us) and at tt, 2.1 V, 27 C (5.45 us), with the present step control and with KLU at the same time point. Neither is a corner of the specification, and ss_cold, which combines both, runs through. The cause is not found, and there is no fix.
 
-- Most points of each clock edge came from the truncation-error check on small charges. ngspice holds each charge to reltol x max(abs(q), chgtol) a step, so at reltol = 1e-4 and the default chgtol of 1e-14 every gate and junction charge of the switches, clock drivers and comparators was held to 1e-18 C. In the 1 us after a CLK edge at tt, 317 points fell at 0 to 40 ns (level-shifter outputs, first gates of the clock generator, comparator reset nodes), 175 at 60 to 100 ns (delayed copies and switch gates) and 254 at 160 to 200 ns (DAC switch nodes). With chgtol = 1e-13 an 800 us run needs half the points, with the same decisions and V1, V2 within 12 uV at every CLK edge at tt, ss_cold and ff_hot (433, 428 and 375 CPU s against 680, 727 and 592 s side by side). The channel bench sets it.
+- Most points of each clock edge came from the truncation-error check on small charges. ngspice holds each charge to reltol x max(abs(q), chgtol) a step, so at reltol = 1e-4 and the default chgtol of 1e-14 every gate and junction charge of the switches, clock drivers and comparators was held to 1e-18 C. In the 1 us after a CLK edge at tt, 317 points fell at 0 to 40 ns (level-shifter outputs, first gates of the clock generator, comparator reset nodes), 175 at 60 to 100 ns (delayed copies and switch gates) and 254 at 160 to 200 ns (DAC switch nodes). With chgtol = 1e-13 an 800 us run needs half the points, with the same decisions and V1, V2 within 12 uV at every CLK edge at tt, ss_cold and ff_hot (433, 428 and 375 CPU s against 680, 727 and 592 s side by side). It was set in the channel bench and taken out again (next item).
+- With chgtol = 1e-13 the channel bench on the clock generator that strobes from P1D stopped at tt with "timestep too small" (node inp) at 3.58 us in the supply ramp, after 223 points, where the same setting had run through on the generator that strobed from P2B. chgtol = 5e-14 and 2e-14 ran the first 100 us at tt on the new generator (1623 and 2001 points, 41.7 and 44.5 CPU s). No chgtol has been judged by whole runs at both settings at every corner, so the bench runs at the default again.
 - chgtol = 3e-13 and 1e-12 stopped the channel bench at tt with "timestep too small" at 1.65 to 1.69 us in the supply ramp, after 17 or 18 accepted points. The cause is not found, so the bench stays at 1e-13.
 - ``.option trtol`` in a deck has no effect beside XSPICE devices, which reset any trtol above 1 to 1. Only ``set xtrtol`` gets past that, and it was not screened.
 - With 5 ns edges on the sequencer's outputs instead of 1 ns, the channel run stopped with "timestep too small" 17 to 18 ns after a rising CLK edge (260.017 us at the default chgtol, 760.018 us at 1e-13), and the 0 to 40 ns group kept its points (311 against 314 a cycle). The edges stay at 1 ns.

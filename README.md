@@ -216,14 +216,14 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 | channel, whole run (137 cycles) | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
 | channel, 800 us (16 cycles) | 562 s | 549 s | | 40630 and 39707 | `signoff sim` of a cut copy, clock generator of three events an edge, pivtol 1e-20 at ss_cold |
 | loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | 1515 s | 853 s | 80199, 72405 and 79506 | `signoff sim` beside other runs, drawn cells |
-| channel, whole run, chgtol = 1e-13 | 58 min | | | 207969 | `signoff sim` of a copy with a 150-minute limit, beside four other runs, commit ffa9c14 |
-| channel, 800 us, chgtol = 1e-13 | 433 s | 428 s | 375 s | 22480, 20956 and 22109 | `signoff sim` of a cut copy beside other runs, against 680 s, 727 s and 592 s (40567, 39599 and 38370 points) for the same copy with the default chgtol at the same time |
+| channel, whole run, chgtol = 1e-13 (not adopted) | 58 min | | | 207969 | `signoff sim` of a copy with a 150-minute limit, beside four other runs, commit ffa9c14, comparators strobing from P2B |
+| channel, 800 us, chgtol = 1e-13 (not adopted) | 433 s | 428 s | 375 s | 22480, 20956 and 22109 | `signoff sim` of a cut copy beside other runs, against 680 s, 727 s and 592 s (40567, 39599 and 38370 points) for the same copy with the default chgtol at the same time |
 | offset, one seed | 313 to 397 s | 405 to 448 s | 299 to 366 s | about 55000, 49000 and 55000 | CI |
 | clocks | 29.7 s | 38.9 s | 27.5 s | | CI |
 | gain, three gains | 114 s | 109 s | 105 s | | CI |
 | int_ota_ac, amp_ota_ac, bias_start, powerdown, noise | 0.2 to 8.8 s each | | | | CI |
 
-The cost of the channel run is set by the switching events of each clock edge and by the number of devices evaluated at every time point. The clock generator now makes three events an edge with 100 MOS instead of five with 176, which cut a 400 us run at tt from 311.5 to 242.6 CPU s. At ss_cold an iteration cost three times as much as at tt because Sparse orders the matrix once, at the first time point with every device off, and at -40 C the default pivot threshold of 1e-13 S rejected most diagonal entries, so the factors carried 29002 fill-in entries against 4448 at tt. The channel bench sets pivtol = 1e-20, which leaves tt, ff_hot and a mismatch seed on exactly the same time points and brings ss_cold to the cost of tt. With the default chgtol a whole run takes about 75 CPU minutes at each corner on an idle machine (scaled from the 800 us runs) and 118 to 124 CPU minutes beside a CI run, three times the 25 minute budget or more, because about 2150 of the 2353 points of a cycle fall within 1 us of a clock edge, in the response of the switched-capacitor circuits to the switch edges. Those points are mostly set by the truncation error of small gate and junction charges, which ngspice holds to reltol x chgtol when they are below chgtol. The channel bench raises chgtol from 1e-14 to 1e-13, which halves the points of a run and leaves every decision the same over 800 us at the three corners, and a whole run at tt then took 58 CPU minutes beside other runs (about 48 on an idle machine, scaled from the 800 us runs). A chgtol of 3e-13 or 1e-12 stops in the supply ramp.
+The cost of the channel run is set by the switching events of each clock edge and by the number of devices evaluated at every time point. The clock generator now makes three events an edge with 100 MOS instead of five with 176, which cut a 400 us run at tt from 311.5 to 242.6 CPU s. At ss_cold an iteration cost three times as much as at tt because Sparse orders the matrix once, at the first time point with every device off, and at -40 C the default pivot threshold of 1e-13 S rejected most diagonal entries, so the factors carried 29002 fill-in entries against 4448 at tt. The channel bench sets pivtol = 1e-20, which leaves tt, ff_hot and a mismatch seed on exactly the same time points and brings ss_cold to the cost of tt. With the default chgtol a whole run takes about 75 CPU minutes at each corner on an idle machine (scaled from the 800 us runs) and 118 to 124 CPU minutes beside a CI run, three times the 25 minute budget or more, because about 2150 of the 2353 points of a cycle fall within 1 us of a clock edge, in the response of the switched-capacitor circuits to the switch edges. Those points are mostly set by the truncation error of small gate and junction charges, which ngspice holds to reltol x chgtol when they are below chgtol. Raising chgtol from 1e-14 to 1e-13 halved the points of a run and left every decision the same over 800 us at the three corners, and a whole run at tt then took 58 CPU minutes beside other runs (about 48 on an idle machine, scaled from the 800 us runs). A chgtol of 3e-13 or 1e-12 stops in the supply ramp, and 1e-13 itself stopped there at tt once the comparators strobed from P1D, so the bench is back at the default chgtol until a setting has been judged by whole runs at both settings at every corner.
 
 ### CI schedule
 
