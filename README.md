@@ -35,12 +35,14 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | clock_non_overlap | at least 50 ns | 88.1 ns | 151.8 ns | 82.2 ns | schematic | clocks |
 | clock_bottom_plate_delay | at least 30 ns | 55.9 ns | 97.9 ns | 50.4 ns | schematic | clocks |
 | reset_phase1_only | at most 10 mV | 8.9 uV | 5.2 uV | 10.8 uV | schematic | clocks |
+| strobe_lead | at least 30 ns | 87.6 ns | 151.4 ns | 81.9 ns | schematic | clocks (`signoff sim`, commit 1bbe0d3) |
+| strobe_after_open | at least 0 ns | 63.6 ns | 110.5 ns | 57.3 ns | schematic | clocks (`signoff sim`, commit 1bbe0d3) |
 | powerdown_current (stretch) | at most 50 nA | | | 2.0 nA, bias_gen alone | schematic | powerdown |
 | noise (stretch) | at most 3 uV rms | 4.3 uV at gain 16, estimated from .noise (missed) | | | schematic | noise |
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.4, 6.7 and 8.6 uV/V at the worst seed of tt, ss_cold and ff_hot, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.496 to 1.504 V at tt (1.040 to 1.048 V at ss_cold, 1.797 to 1.803 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot. The offset bench predicts 19.3 uV for the same conversion at tt and gain 20, 1.8 uV from the channel (see Benches). At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. The cause is not found. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.4, 6.7 and 8.6 uV/V at the worst seed of tt, ss_cold and ff_hot, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.496 to 1.504 V at tt (1.040 to 1.048 V at ss_cold, 1.797 to 1.803 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot. The offset bench predicts 19.3 uV for the same conversion at tt and gain 20, 1.8 uV from the channel (see Benches). At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. A whole run at ss_cold on the same netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D (commit 1bbe0d3), about 80 ns ahead of P2 at every corner, and the channel runs on that netlist are the next channel attempt. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -48,7 +50,7 @@ The amplifier is a correlated-double-sampling switched-capacitor stage on a two-
 
 Each integrator is a folded-cascode OTA (`int_ota`) with switched-capacitor common-mode feedback, an input and output chopper driven by REVI, and a common-centroid array of unit MIM capacitors (`int1_cap`, `int2_cap`). Cs = Ci = 53 units and Cref = 4 units (5 at gain 24), so the reference is Vr = (REFP - REFN) x Cref/53 and a1 = b = 1. The DAC polarity comes from the comparator's SR latch, gated by phase 1 in the VDDA domain. Each comparator (`comp`) is a dynamic latch with an SR latch. FORCE steers the strobe of the reset cycle to +1 through a device beside the INP input, and the latch holds that decision through the first integration. FORCE never acts on the latch itself, because it arrives about 10 ns after the falling CLK edge, while the DAC and reset switches of phase 1 are still closed.
 
-The clock block (`ls_up`, `clk_gen`, `ls_down`) shifts the 1.2 V sequencer outputs to VDDA and makes non-overlapping phases with delayed bottom-plate copies. Each phase has one timing element, a long-channel inverter into a 600 fF MIM node, whose pull-down sets the non-overlap and whose pull-up sets the bottom-plate delay. A phase and its delayed copy close together, and on the opening edge the delayed copy follows one ramp later, so each clock edge makes three switching events. The cross-coupling takes its feedback from the delayed copies. REV reaches the amplifier at once and the integrators at the start of the next phase 1, and RST1 and RST2 are latched in phase 2 and close the reset switches in phase 1 only. Integrator 2's charge transfer is suppressed in every reset cycle, with the RST1 gating applied ahead of its timing element. The bias generator (`bias_gen`) is a constant-gm reference on rppd with a start-up circuit and a power-down, and it makes VCM from a switched rhigh divider with 5 pF of decoupling.
+The clock block (`ls_up`, `clk_gen`, `ls_down`) shifts the 1.2 V sequencer outputs to VDDA and makes non-overlapping phases with delayed bottom-plate copies. Each phase has one timing element, a long-channel inverter into a 600 fF MIM node, whose pull-down sets the non-overlap and whose pull-up sets the bottom-plate delay. A phase and its delayed copy close together, and on the opening edge the delayed copy follows one ramp later, so each clock edge makes three switching events. The comparators strobe when P1D opens and reset when it closes, so they decide after both integrators have stopped integrating and before P2 connects Cs2 to V1. The cross-coupling takes its feedback from the delayed copies. REV reaches the amplifier at once and the integrators at the start of the next phase 1, and RST1 and RST2 are latched in phase 2 and close the reset switches in phase 1 only. Integrator 2's charge transfer is suppressed in every reset cycle, with the RST1 gating applied ahead of its timing element. The bias generator (`bias_gen`) is a constant-gm reference on rppd with a start-up circuit and a power-down, and it makes VCM from a switched rhigh divider with 5 pF of decoupling.
 
 ## Layout
 
@@ -194,7 +196,7 @@ The offset figure reads V1 after the sixth integration of each half, where the d
 
 The parts of the first run are +16.08 uV for the integrations, -0.46 uV for the resets and +3.73 uV for the reference error. The prediction from the halves of 8 gives 22.83 uV for halves of 16 and 19.37 uV for halves of 32, within 0.15 uV of the runs with integrator 2. Integrator 2 itself adds 0.15 uV at halves of 8 (D + V2/Vr against the sum of the V1 samples). The rest comes mostly from the clock block. A copy of the channel deck at halves of 8 with the sequencer replaced by sources (tt, gain 20, ZERO = 1, 200 ns maximum step, 1042 CPU s, 65218 points, 206078 iterations) stopped with "timestep too small" at 1.21 ms, in the last tail cycle, after every V1 reading that the prediction needs. Its parts give 20.20 uV for halves of 32 (17.13 uV of integrations, -0.57 uV of resets, +3.64 uV of reference error), 0.9 uV from the channel. The per-integration part is 0.326 and 0.360 mV at V1 in the two halves, against 0.307 and 0.337 mV with phase sources.
 
-The clock bench runs in CI as well, where three rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`). Five more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold), `int1_step` (integrator 1 and its comparator against the ideal update) and `loop_gain` (the steps of both integrators and the channel's predicted gain error). `make review-runs` runs them at the corners below.
+The clock bench runs in CI as well, where five rows hold its phase timing (`clock_non_overlap`, `clock_bottom_plate_delay`, `reset_phase1_only`, `strobe_lead`, `strobe_after_open`). Five more benches back findings of the design review and run outside CI: `clocks_cross` (clock block, `make crossings`), `comp_force` (FORCE on a comparator at its trip point), `amp_wake` (amplifier wake-up from grounded nodes at ss_cold), `int1_step` (integrator 1 and its comparator against the ideal update) and `loop_gain` (the steps of both integrators and the channel's predicted gain error). `make review-runs` runs them at the corners below.
 
 | run | figures |
 |---|---|
