@@ -83,6 +83,12 @@ DR27   serious   Agreement within one step of Doff passes a broken bench, and  T
                                                                                driven by its comparators.                                    comparator fix read -51.6 uV exact, which the clock-block bench
                                                                                                                                              with the old comparator reproduced as about -55 uV when weighted
                                                                                                                                              as the channel weights it.
+                                                                                                                                             The bench now also reads V1 after each reset and after the fifth
+                                                                                                                                             integration, and ``offset_figure.tcl -channel-half 32`` predicts
+                                                                                                                                             the channel's raw offset from its integration, reset and
+                                                                                                                                             reference parts: +19.35 uV at tt, gain 20, against the channel's
+                                                                                                                                             +21.1 uV (1.75 uV apart, comparators strobing from P2B); a copy
+                                                                                                                                             with integrator 2 at halves of 32 read +19.22 uV (README).
 DR28   serious   The offset is about A + B/G, so the worst gain can move       After one wake-up the offset bench runs 8 + 8 cycles at gain  ``offset_uv`` is the larger magnitude of gains 16 and 24 after
                  between 16 and 24.                                            16 and at gain 24 and takes the larger magnitude.             one wake-up (``offset_g16_uv``, ``offset_g24_uv``), in ``signoff
                                                                                                                                              run`` at every corner with ten seeds.
