@@ -14,12 +14,13 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 4c04e20 (`make test` in a clean clone: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes about 75 CPU minutes, longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 8912f3c (`make test` in a clean clone: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes about 75 CPU minutes, longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 15.9 to 22.3 uV | 9.4 to 14.2 uV | 22.7 to 30.9 uV | drawn | offset |
-| the same at gain 24 | reported | 7.4 to 12.1 uV | 4.1 to 7.5 uV | 10.9 to 16.9 uV | drawn | offset |
+| offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 15.8 to 21.9 uV | 9.2 to 14.2 uV | 22.1 to 30.4 uV | drawn | offset |
+| the same at gain 24 | reported | 10.2 to 14.2 uV | 5.9 to 9.4 uV | 13.5 to 19.6 uV | drawn | offset |
+| the channel's raw offset predicted from the same runs (`offset_channel_uv`, halves of 32, worst gain) | 15 uV/V budget | 21.3 to 27.1 uV | 12.7 to 17.5 uV | 29.3 to 37.2 uV | drawn | offset |
 | channel_tt | within 12 LSB of the ideal code | -53 LSB (missed), code 3524 against 3577, attempt 3 | | | drawn | channel |
 | channel | within 20 LSB | -53 LSB (missed), the same run | not run whole | 13 LSB, code 3590 against 3577 | drawn | channel |
 | exact raw offset of the shorted-input conversion (reported) | 15 uV/V budget | +21.1 uV (7.0 uV/V) | | +28.3 uV (7.9 uV/V) | drawn | channel |
@@ -35,14 +36,14 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | clock_non_overlap | at least 50 ns | 88.1 ns | 151.8 ns | 82.2 ns | schematic | clocks |
 | clock_bottom_plate_delay | at least 30 ns | 55.9 ns | 97.9 ns | 50.4 ns | schematic | clocks |
 | reset_phase1_only | at most 10 mV | 8.9 uV | 5.2 uV | 10.8 uV | schematic | clocks |
-| strobe_lead | at least 30 ns | 87.6 ns | 151.4 ns | 81.9 ns | schematic | clocks (`signoff sim`, commit 1bbe0d3) |
-| strobe_after_open | at least 0 ns | 63.6 ns | 110.5 ns | 57.3 ns | schematic | clocks (`signoff sim`, commit 1bbe0d3) |
+| strobe_lead | at least 30 ns | 87.6 ns | 151.4 ns | 81.9 ns | schematic | clocks |
+| strobe_after_open | at least 0 ns | 63.6 ns | 110.5 ns | 57.3 ns | schematic | clocks |
 | powerdown_current (stretch) | at most 50 nA | | | 2.0 nA, bias_gen alone | schematic | powerdown |
 | noise (stretch) | at most 3 uV rms | 4.3 uV at gain 16, estimated from .noise (missed) | | | schematic | noise |
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.4, 6.7 and 8.6 uV/V at the worst seed of tt, ss_cold and ff_hot, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.496 to 1.504 V at tt (1.040 to 1.048 V at ss_cold, 1.797 to 1.803 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot. The offset bench predicts 19.3 uV for the same conversion at tt and gain 20, 1.8 uV from the channel (see Benches). At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. A whole run at ss_cold on the same netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D (commit 1bbe0d3), about 80 ns ahead of P2 at every corner, and the channel runs on that netlist are the next channel attempt. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.3, 6.8 and 8.4 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 9.0, 8.3 and 10.3 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot. The offset bench predicts 19.3 uV for the same conversion at tt and gain 20, 1.8 uV from the channel (see Benches). At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. A whole run at ss_cold on the same netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D (commit 1bbe0d3), about 80 ns ahead of P2 at every corner, and the channel runs on that netlist are the next channel attempt. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -211,7 +212,7 @@ The clock bench runs in CI as well, where five rows hold its phase timing (`cloc
 
 ## Bench CPU time
 
-CI prints the CPU seconds, time points and iterations of every run from ngspice's `rusage` (`scripts/bench_cost.tcl`). The figures below come from the CI run on commit 4c04e20 unless a line says otherwise. In that CI run `make test` took 5088 s (85 minutes) on 8 cores, of which the three channel runs, cut at 60 minutes, took the last hour. CPU seconds on the shared machine vary by about 10% between identical runs.
+CI prints the CPU seconds, time points and iterations of every run from ngspice's `rusage` (`scripts/bench_cost.tcl`). The figures below come from the CI run on commit 8912f3c unless a line says otherwise. In that CI run `make test` took 5005 s (83 minutes) on 8 cores, of which the three channel runs, cut at 60 minutes, took the last hour, and every other bench had finished within the first 30 minutes. CPU seconds on the shared machine vary by about 10% between identical runs.
 
 | bench | tt | ss_cold | ff_hot | points a run | source |
 |---|---|---|---|---|---|
@@ -220,9 +221,9 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 | loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | 1515 s | 853 s | 80199, 72405 and 79506 | `signoff sim` beside other runs, drawn cells |
 | channel, whole run, chgtol = 1e-13 (not adopted) | 58 min | | | 207969 | `signoff sim` of a copy with a 150-minute limit, beside four other runs, commit ffa9c14, comparators strobing from P2B |
 | channel, 800 us, chgtol = 1e-13 (not adopted) | 433 s | 428 s | 375 s | 22480, 20956 and 22109 | `signoff sim` of a cut copy beside other runs, against 680 s, 727 s and 592 s (40567, 39599 and 38370 points) for the same copy with the default chgtol at the same time |
-| offset, one seed | 313 to 397 s | 405 to 448 s | 299 to 366 s | about 55000, 49000 and 55000 | CI |
-| clocks | 29.7 s | 38.9 s | 27.5 s | | CI |
-| gain, three gains | 114 s | 109 s | 105 s | | CI |
+| offset, one seed | 353 to 377 s | 337 to 438 s | 273 to 290 s | about 50700, 43200 and 50800 | CI |
+| clocks | 24.1 s | 26.8 s | 23.2 s | 7334, 7474 and 6983 | CI |
+| gain, three gains | 94.6 s | 106.2 s | 96.7 s | about 22700, 21900 and 22900 a gain | CI |
 | int_ota_ac, amp_ota_ac, bias_start, powerdown, noise | 0.2 to 8.8 s each | | | | CI |
 
 The cost of the channel run is set by the switching events of each clock edge and by the number of devices evaluated at every time point. The clock generator now makes three events an edge with 100 MOS instead of five with 176, which cut a 400 us run at tt from 311.5 to 242.6 CPU s. At ss_cold an iteration cost three times as much as at tt because Sparse orders the matrix once, at the first time point with every device off, and at -40 C the default pivot threshold of 1e-13 S rejected most diagonal entries, so the factors carried 29002 fill-in entries against 4448 at tt. The channel bench sets pivtol = 1e-20, which leaves tt, ff_hot and a mismatch seed on exactly the same time points and brings ss_cold to the cost of tt. With the default chgtol a whole run takes about 75 CPU minutes at each corner on an idle machine (scaled from the 800 us runs) and 118 to 124 CPU minutes beside a CI run, three times the 25 minute budget or more, because about 2150 of the 2353 points of a cycle fall within 1 us of a clock edge, in the response of the switched-capacitor circuits to the switch edges. Those points are mostly set by the truncation error of small gate and junction charges, which ngspice holds to reltol x chgtol when they are below chgtol. Raising chgtol from 1e-14 to 1e-13 halved the points of a run and left every decision the same over 800 us at the three corners, and a whole run at tt then took 58 CPU minutes beside other runs (about 48 on an idle machine, scaled from the 800 us runs). A chgtol of 3e-13 or 1e-12 stops in the supply ramp, and 1e-13 itself stopped there at tt once the comparators strobed from P1D, so the bench is back at the default chgtol until a setting has been judged by whole runs at both settings at every corner.
