@@ -89,6 +89,8 @@ DR27   serious   Agreement within one step of Doff passes a broken bench, and  T
                                                                                                                                              reference parts: +19.35 uV at tt, gain 20, against the channel's
                                                                                                                                              +21.1 uV (1.75 uV apart, comparators strobing from P2B); a copy
                                                                                                                                              with integrator 2 at halves of 32 read +19.22 uV (README).
+                                                                                                                                             On the P1D strobe the prediction is +19.52 uV and the channel
+                                                                                                                                             reads +21.23 uV at tt (attempt 4), 1.71 uV apart.
 DR28   serious   The offset is about A + B/G, so the worst gain can move       After one wake-up the offset bench runs 8 + 8 cycles at gain  ``offset_uv`` is the larger magnitude of gains 16 and 24 after
                  between 16 and 24.                                            16 and at gain 24 and takes the larger magnitude.             one wake-up (``offset_g16_uv``, ``offset_g24_uv``), in ``signoff
                                                                                                                                              run`` at every corner with ten seeds.

@@ -21,11 +21,12 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 15.8 to 21.9 uV | 9.2 to 14.2 uV | 22.1 to 30.4 uV | drawn | offset |
 | the same at gain 24 | reported | 10.2 to 14.2 uV | 5.9 to 9.4 uV | 13.5 to 19.6 uV | drawn | offset |
 | the channel's raw offset predicted from the same runs (`offset_channel_uv`, halves of 32, worst gain) | 15 uV/V budget | 21.3 to 27.1 uV | 12.7 to 17.5 uV | 29.3 to 37.2 uV | drawn | offset |
-| channel_tt | within 12 LSB of the ideal code | -53 LSB (missed), code 3524 against 3577, attempt 3 | | | drawn | channel |
-| channel | within 20 LSB | -53 LSB (missed), the same run | not run whole | 13 LSB, code 3590 against 3577 | drawn | channel |
-| exact raw offset of the shorted-input conversion (reported) | 15 uV/V budget | +21.1 uV (7.0 uV/V) | | +28.3 uV (7.9 uV/V) | drawn | channel |
-| channel_offset_raw (stretch) | reported | 3 LSB | | 3 LSB | drawn | channel |
-| supply_current | at most 60 uA | 23.8 uA | | | drawn | channel |
+| channel_tt | within 12 LSB of the ideal code | 13 LSB (missed by one step), code 3590 against 3577, attempt 4 | | | drawn | channel |
+| channel | within 20 LSB | 13 LSB, the same run | 13 LSB, code 3590 | 13 LSB, code 3590 | drawn | channel |
+| exact D - Doff of the bridge conversion (ideal 462.09) | 0.05% gain error budget | 463.24 (+0.25%) | 463.00 (+0.20%) | 463.26 (+0.25%) | drawn | channel |
+| exact raw offset of the shorted-input conversion (reported) | 15 uV/V budget | +21.2 uV (7.1 uV/V) | +14.3 uV (6.8 uV/V) | +28.8 uV (8.0 uV/V) | drawn | channel |
+| channel_offset_raw (stretch) | reported | 3 LSB | 3 LSB | 3 LSB | drawn | channel |
+| supply_current | at most 60 uA | 24.0 uA | 17.4 uA (not judged) | 35.0 uA (not judged) | drawn | channel |
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
 | channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | +0.28% (missed) | +0.25% (missed) | +0.29% (missed), whole channel +0.18% | drawn | loop_gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
@@ -43,7 +44,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.3, 6.8 and 8.4 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 9.0, 8.3 and 10.3 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs at tt and ff_hot with a 240-minute time-out on the netlists of commit 3dabac3, made beside the CI run. In both the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the exact raw offset is 21.1 uV at tt and 28.3 uV at ff_hot. The offset bench predicts 19.3 uV for the same conversion at tt and gain 20, 1.8 uV from the channel (see Benches). At ff_hot the bridge conversion gives D = 465 against 461, an exact D - Doff of 462.91 against 462.09 (a gain error of +0.18%), and the code is 13 LSB high, within the 20 LSB of that corner. At tt the bridge conversion went wrong: D is 216 in the first half against 230, and V2 holds 2.85 V after the final strobe, so integrator 2 has left its range. A whole run at ss_cold on the same netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D (commit 1bbe0d3), about 80 ns ahead of P2 at every corner, and the channel runs on that netlist are the next channel attempt. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.3, 6.8 and 8.4 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 9.0, 8.3 and 10.3 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 4 at each corner with a 240-minute time-out on the netlists of commit 1bbe0d3 (comparators strobing from P1D), made beside and after the CI run. In every one the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the bridge conversion gives D = 465 against 461 and the code 3590 against 3577, 13 LSB or two steps high. The exact D - Doff is 0.20% to 0.25% high, which is the gain error of the drawn first integrator that the `loop_gain` bench predicts (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt misses its 12 LSB by one step while channel meets its 20 LSB at every corner. The exact raw offset at tt, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -191,6 +192,8 @@ The offset figure reads V1 after the sixth integration of each half, where the d
 |---|---|---|---|---|---|---|
 | channel bench, commit 3dabac3 | 32 | | +21.1 uV | about 7440 | 374502 | |
 | copy of the offset bench at gain 20 in place of 16, predicted from its parts | 8 | 14.92 uV | +19.35 uV | 279.6 | 54331 | 168533 |
+| channel bench, comparators strobing from P1D (commit 1bbe0d3 netlists) | 32 | | +21.23 uV | 7036 | 364300 | 1140027 |
+| copy of the offset bench at gain 20 in place of 16, comparators strobing from P1D, predicted from its parts | 8 | 15.23 uV | +19.52 uV | 1758 (niced beside CI) | 50873 | 155833 |
 | copy of the offset bench with integrator 2 and comparator 2 driven as in the channel, D + V2/Vr | 8 | 14.96 uV | +30.51 uV | 448.0 | 38157 | 121051 |
 | the same | 16 | 15.52 uV | +22.79 uV | 620.9 | 63142 | 200041 |
 | the same | 32 | 15.71 uV | +19.22 uV | 1082 | 113038 | 357859 |
@@ -216,7 +219,8 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 
 | bench | tt | ss_cold | ff_hot | points a run | source |
 |---|---|---|---|---|---|
-| channel, whole run (137 cycles) | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
+| channel, whole run (137 cycles) | 117 min (7036 s) | 115 min (6883 s) | 84 min (5015 s) | 364300, 357010 and 348414 | `signoff sim` of attempt 4, commit 1bbe0d3 netlists; tt and ss_cold beside the CI run at nice 19, ff_hot beside it for its first hour |
+| channel, whole run (137 cycles), attempt 3 | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
 | channel, 800 us (16 cycles) | 562 s | 549 s | | 40630 and 39707 | `signoff sim` of a cut copy, clock generator of three events an edge, pivtol 1e-20 at ss_cold |
 | loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | 1515 s | 853 s | 80199, 72405 and 79506 | `signoff sim` beside other runs, drawn cells |
 | channel, whole run, chgtol = 1e-13 (not adopted) | 58 min | | | 207969 | `signoff sim` of a copy with a 150-minute limit, beside four other runs, commit ffa9c14, comparators strobing from P2B |
