@@ -154,9 +154,9 @@ The first amplifier output after the reversal needs REV at the amplifier one cyc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (+0.18% in the whole channel at ff_hot, +0.25% to +0.29% predicted by `loop_gain` at the three corners) until int1 is redrawn as described under Gain error.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (+0.20% to +0.25% in the whole channel, +0.25% to +0.29% predicted by `loop_gain` at the three corners) until int1 is redrawn as described under Gain error, and it is what keeps channel_tt one step above its 12 LSB.
 
-The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 1.8% short of Vexc x 4/53 while REVI is low and 0.25% short while it is high (0.01% on the schematic cells). The cause is not found. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
+The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 1.8% short of Vexc x 4/53 while REVI is low and 0.25% short while it is high (0.01% on the schematic cells). It comes from the coupling of the OTA input lines to the output lines in the int1_sw channel, which lies across Ci1 with REVI low (Gain error). Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
 ## Set-up
 
