@@ -160,19 +160,41 @@ proc port_labels {ports x} {
 }
 
 # Draw the channel, one line a net plus VSS shields
-# A net named again is a shield line of that net, tied at the left end.
+# A net named again is a shield line of that net, tied at the left end. A line given
+# as {shield net length} is a shield whose right end, of that length, belongs to the
+# net on the next line and is joined to it there.
 proc tracks {lines x1 x2 y0} {
     global track shields track_pitch track_width
     set shields {}
+    set spurs {}
+    set half [expr {$track_width / 2.0}]
     set y $y0
-    foreach net $lines {
+    foreach line $lines {
+        lassign $line net owner length
         if {[info exists track($net)]} {
             lappend shields $y
         } else {
             set track($net) $y
         }
-        rect metal4 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
+        if {$owner eq ""} {
+            rect metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        } else {
+            set xs [expr {$x2 - $length}]
+            rect metal4 $x1 [expr {$y - $half}] [expr {$xs - 1.0}] [expr {$y + $half}]
+            rect metal4 $xs [expr {$y - $half}] $x2 [expr {$y + $half}]
+            lappend spurs [list $owner $y]
+        }
         set y [expr {$y + $track_pitch}]
+    }
+
+    # Join each spur to its net at the right end
+    foreach spur $spurs {
+        lassign $spur owner y
+        set yo $track($owner)
+        if {abs($yo - $y) > $track_pitch + 0.01} {
+            error "tracks: the spur of $owner is not beside its line"
+        }
+        rect metal4 [expr {$x2 - $track_width}] [expr {min($y, $yo) - $half}] $x2 [expr {max($y, $yo) + $half}]
     }
     return $y
 }
@@ -456,7 +478,15 @@ proc int1_sw {} {
     set clocks {P1 P1B P2 P2B P1D P1DB P2D P2DB REVI REVIB R1 R1B G24 G24B SETTLE SETTLEB}
     set decision_pairs {{D1 D1B} {DPB DNB} {DN DP} {DPM DNM}}
     set pairs {{SUMP SUMN} {TOPP TOPN} {CSBP CSBN} {CRBP CRBN} {CXBP CXBN} {V1P V1N} {OIN OIP} {OOP OON} {AOP AON}}
-    set lines [concat $clocks [nest $decision_pairs] VSS [nest $pairs] {VSS VCM REFP REFN VDDA}]
+
+    # Shield the top plates from the Cs bottom plates and the OTA inputs from the outputs
+    # An OI line beside V1 or OO lies across Ci1 through the chopper. The array gives
+    # Cs1 about 4 fF less bottom-to-top coupling than 53/4 times that of Cref1, so the
+    # last 32 um of the shield under TOP belong to CSB and make up the difference.
+    set spur 32.0
+    set channel [list {SUMP SUMN} {TOPP TOPN} [list [list VSS CSBP $spur] [list VSS CSBN $spur]] {CSBP CSBN} {CRBP CRBN} {CXBP CXBN} {V1P V1N} \
+        {VSS VSS} {OIN OIP} {VSS VSS} {OOP OON} {AOP AON}]
+    set lines [concat $clocks [nest $decision_pairs] VSS [nest $channel] {VSS VCM REFP REFN VDDA}]
 
     # Rows mirrored about the middle
     set groups {MD MRF MSA MTP MRS MCI MCO MST}
