@@ -162,7 +162,7 @@ proc port_labels {ports x} {
 # Draw the channel, one line a net plus VSS shields
 # A net named again is a shield line of that net, tied at the left end. A line given
 # as {shield net length} is a shield whose right end, of that length, belongs to the
-# net on the next line and is joined to it there.
+# net on a neighbouring line and is joined to it there.
 proc tracks {lines x1 x2 y0} {
     global track shields track_pitch track_width
     set shields {}
@@ -482,7 +482,7 @@ proc int1_sw {} {
     # Shield the top plates from the Cs bottom plates and the OTA inputs from the outputs
     # An OI line beside V1 or OO lies across Ci1 through the chopper. The array gives
     # Cs1 about 4 fF less bottom-to-top coupling than 53/4 times that of Cref1, so the
-    # last 32 um of the shield under TOP belong to CSB and make up the difference.
+    # last 32 um of the shield beside TOP belong to CSB and make up the difference.
     set spur 32.0
     set channel [list {SUMP SUMN} {TOPP TOPN} [list [list VSS CSBP $spur] [list VSS CSBN $spur]] {CSBP CSBN} {CRBP CRBN} {CXBP CXBN} {V1P V1N} \
         {VSS VSS} {OIN OIP} {VSS VSS} {OOP OON} {AOP AON}]
