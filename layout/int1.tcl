@@ -360,7 +360,7 @@ proc two_rows {cell ports lines nrow prow caps} {
 # and its partner on the right with drain and source swapped, so that both sides
 # of every pair see the same neighbours. Devices that mirror onto themselves (the
 # shorting switches) sit in the middle. Groups run from the outer edge inwards, and
-# a dummy divides the first group from the rest.
+# a dummy pair stands wherever the list has a bar.
 proc mirror_row {devices pairs groups dummy} {
     foreach pair $pairs {
         lassign $pair p n
@@ -422,21 +422,22 @@ proc mirror_row {devices pairs groups dummy} {
         }
     }
 
-    # Order the pairs by group, outer edge first
+    # Order the pairs by group, outer edge first, with a dummy pair at each bar
     set ordered {}
-    set index 0
+    set dummies 0
     foreach prefix $groups {
+        if {$prefix eq "|"} {
+            set name [lindex $dummy 0][incr dummies]
+            lappend ordered [list [concat ${name}L [lrange $dummy 1 end]] [concat ${name}R [lrange $dummy 1 end]]]
+            continue
+        }
         foreach entry $left {
             if {[string match $prefix* [lindex $entry 0 0]]} {
                 lappend ordered $entry
             }
         }
-        if {$index == 0} {
-            lappend ordered [list [concat [lindex $dummy 0]L [lrange $dummy 1 end]] [concat [lindex $dummy 0]R [lrange $dummy 1 end]]]
-        }
-        incr index
     }
-    if {[llength $ordered] != [llength $left] + 1} {
+    if {[llength $ordered] != [llength $left] + $dummies} {
         error "mirror_row: a device belongs to no group"
     }
     set row {}
@@ -489,7 +490,10 @@ proc int1_sw {} {
     set lines [concat $clocks [nest $decision_pairs] VSS [nest $channel] {VSS VCM REFP REFN VDDA}]
 
     # Rows mirrored about the middle
-    set groups {MD MRF MSA MTP MRS MCI MCO MST}
+    # Divide the top-plate, reset, chopper and settling switches with dummies
+    # Their stubs run side by side through the channel, so without a quiet stub between
+    # them TOP, SUM and OI couple to V1 and OO across Ci1.
+    set groups {MD | MRF MSA MTP | MRS | MCI | MCO | MST |}
     set all_pairs [concat $pairs $decision_pairs]
     set nrow [concat {{DN1 nmos 1 0.45 VSS VSS VSS}} [mirror_row $rows(nmos) $all_pairs $groups {DNS nmos 1 0.45 VSS VSS VSS}] {{DN2 nmos 1 0.45 VSS VSS VSS}}]
     set prow [concat {{DP1 pmos 1 0.45 VDDA VDDA VDDA}} [mirror_row $rows(pmos) $all_pairs $groups {DPS pmos 1 0.45 VDDA VDDA VDDA}] {{DP2 pmos 1 0.45 VDDA VDDA VDDA}}]
