@@ -26,7 +26,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | channel_offset_raw (stretch) | reported | 3 LSB | | 3 LSB | drawn | channel |
 | supply_current | at most 60 uA | 23.8 uA | | | drawn | channel |
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
-| channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | +0.28% (missed) | +0.25% (missed) | +0.29% (missed), whole channel +0.18% | drawn | loop_gain |
+| channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | -0.089% (missed) | not run on the present cells | -0.115% (missed) | drawn | loop_gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
 | int_ota_pm | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn | int_ota_ac |
 | int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn cells alone | int1 `int_ota_ac` |
@@ -58,9 +58,9 @@ The first integrator is drawn. `layout/int1.tcl` places and wires its three leaf
 |---|---|---|
 | int_ota | 5359 um2 | NMOS row and PMOS row facing a channel of one Metal4 line a net; input pair, folding sources and CMFB sinks in ABBA common centroid with dummies at each end; clock lines behind a VSS shield; the four 8.1 um CMFB capacitors beside the PMOS row |
 | int1_cap | 18217 um2 | 9 by 26 unit MIM capacitors (5 um) in a ring of dummies, P side mirrored into N side; one TopMetal1 strap a column, bottom plates joined on Metal5 into at most two runs a column, each leaving on a Metal3 riser to a Metal4 bus outside the ring; Cref at the center line between Cs plates |
-| int1_sw | 5339 um2 | two rows mirrored about their centers, decision logic and reference switches at the outer edges behind a dummy; channel lines nested so that each P line has the mirror of its neighbours beside its N partner |
+| int1_sw | 7356 um2 | two rows mirrored about their centers, decision logic and reference switches at the outer edges behind a dummy; dummy pairs between the top-plate, reset, input chopper, output chopper and settling switches; channel lines nested so that each P line has the mirror of its neighbours beside its N partner; OTA input lines between VSS shields; a VSS shield between each top-plate line and its Cs bottom-plate line, whose last 32 um carry that bottom-plate net |
 
-The array's column pattern is written by `scripts/int1_cap_sch.tcl` into `xschem/int1_cap.sch`, and the layout script reads each unit's place from the instance names of that netlist. Nothing from the reference plates couples to a summing or top-plate node by more than 0.4 fF beyond what its own units carry, because such coupling adds directly to Cref. `doc/int1_layout.png` shows the three cells (`make doc/int1_layout.png`).
+The array's column pattern is written by `scripts/int1_cap_sch.tcl` into `xschem/int1_cap.sch`, and the layout script reads each unit's place from the instance names of that netlist. Nothing from the reference plates couples to a summing or top-plate node by more than 0.4 fF beyond what its own units carry, because such coupling adds directly to Cref. The wiring coupling between bottom and top plates must stand in the ratio of the capacitors themselves (Cs1 to Cref1 as 53 to 4). In the extracted cells Cs1 carries 33.4 to 33.5 fF and Cref1 2.52 to 2.53 fF on each side, counted as the coupling of the own bottom plate to the top plate less that of the opposite bottom plate. The array alone gives Cs1 4.0 fF too little, and the CSB spur beside the TOP line of int1_sw supplies it, so if you change either cell you must extract both and set the spur length again. `doc/int1_layout.png` shows the three cells (`make doc/int1_layout.png`).
 
 ![first integrator](doc/int1_layout.png)
 
@@ -118,6 +118,24 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 
 The channel's D - Doff holds the input exactly only if integrator 1 meets two conditions: Cs1/Cref1 must be 53/4, and its scale, Cref1 x Vexc / (Ci1 x Vr), must be 1. The second condition matters because comparator 2 counts the sum of V1 in units of Vr, so a scale error weights the integrator-2 part of D wrongly, by an amount that follows the mean of V1 and therefore the input. The `loop_gain` bench measures both. It reads V1, V2 and the amplifier output at the end of every phase 2 and the decisions of every phase 1, and fits V1(k+1) - V1(k) = a x Vamp - beta x D1 x Vr + c for each half over both of its conversions, and V2 likewise. `scripts/loop_gain.tcl` then runs the channel's sequence at halves of 32 with the fitted steps and ideal comparators, and prints the gain error with each part alone. A step whose phase 2 holds the amplifier's reversal is left out of the fit, because the Cs1 bottom plates couple the reversed output into the held V1.
 
+The present drawn cells give the figures below (`signoff sim` runs of `loop_gain`, costs under Bench CPU time).
+
+| figure | tt | ff_hot |
+|---|---|---|
+| Cs1/Cref1 error, first and second half | -0.011%, -0.012% | -0.014%, -0.021% |
+| scale of integrator 1, first and second half | -0.26%, -0.25% | -0.29%, -0.28% |
+| ratio of integrator 2, worst half | -0.003% | -0.007% |
+| first amplifier output of the second half | -1.17% | -1.68% |
+| predicted gain error, halves of 32 | -0.089% | -0.115% |
+| from Cs1/Cref1 alone | -0.012% | -0.017% |
+| from the scale of integrator 1 alone | -0.039% | -0.043% |
+| from integrator 2 alone | -0.0004% | -0.0008% |
+| from the first amplifier output alone | -0.038% | -0.054% |
+
+Every wiring coupling between the bottom-plate and top-plate sides of integrator 1 adds to its capacitor, so these couplings must stand in the ratio 53 to 4 to 53 for Cs1, Cref1 and Ci1. Cref1 carries 2.53 fF, so Cs1 and Ci1 must carry 33.5 fF each. For Ci1 the coupling counts between the nodes that the choppers join to SUM and to V1, including TOP, which is joined to SUM in phase 2. Cs1 carries 33.4 to 33.5 fF. Ci1 carries 38.3 to 38.7 fF in both chopper states, of which 37.4 fF lies inside int1_cap (32.0 fF from SUM to V1 and 5.4 fF from TOP to V1), so integrator 1 is 0.25% to 0.29% short in both halves. Each femtofarad of excess on Ci1 costs about 0.05% of scale. The integrator OTA's finite gain, integrator 2 and the reference at the bridge top and bottom (ideal sources in every bench) give no part above 0.01%. The first amplifier output after the reversal is low because C3 still holds the old polarity (see Open items).
+
+The first drawn cut gave the figures below.
+
 | figure | tt | ss_cold | ff_hot | ff_hot, schematic cells |
 |---|---|---|---|---|
 | Cs1/Cref1 error, first and second half | +0.48%, +0.48% | +0.43%, +0.43% | +0.52%, +0.52% | -0.01%, -0.01% |
@@ -130,16 +148,13 @@ The channel's D - Doff holds the input exactly only if integrator 1 meets two co
 | from integrator 2 alone | -0.0003% | -0.002% | -0.0006% | +0.005% |
 | from the first amplifier output alone | -0.04% | -0.04% | -0.05% | -0.05% |
 
-Both errors of integrator 1 come from coupling in the drawn cells, and neither appears with the schematic cells. Cs1 carries about 10 fF more coupling between its bottom-plate and top-plate wiring than 53/4 times that of Cref1, which is 0.73 to 0.76 fF on Cref1 at every corner because the MIM units follow the corner and the wiring does not. Most of it is the CSBP line beside the TOPP line in the int1_sw channel (14.4 fF a side). In the same channel the OTA input line OIN runs between OOP and V1P, and OIP between V1N and OON (30 fF a side). With REVI = 0 these couplings lie across Ci1 and add about 28 fF to it, and with REVI = 1 they cross over and take about 4 fF away, so the scale of integrator 1 differs by 1.6% between the halves. The integrator OTA's finite gain, integrator 2 and the reference at the bridge top and bottom (ideal sources in every bench) give no part above 0.01%. The first amplifier output after the reversal is low because C3 still holds the old polarity (see Open items).
+In the first cut Cs1 carried about 10 fF more coupling than 53/4 times that of Cref1, mostly from the CSBP line beside the TOPP line in the int1_sw channel (14.4 fF a side). In the same channel OIN ran between OOP and V1P, and OIP between V1N and OON (30 fF a side), which added about 28 fF to Ci1 with REVI = 0. The channel now has VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, and int1_sw has dummy pairs between its switch groups (see Layout).
 
-The prediction uses ideal comparators. In the bench's bridge conversion at ff_hot on the drawn cells, comparator 1 decided -1 twice on V1 = +133 mV (0.49 Vr), where the schematic cells decide +1, so V1 reached 2 Vr. A probe of that strobe on a 2 ns grid (a cut copy of the bench, 174 CPU s) shows V1 falling from +133 mV to -28 mV while STB rises, within 12 ns of P2 closing, and coming back within 0.4 us. V2 falls by 190 mV at the same edge, under comparator 2's strobe. With a comparator-1 threshold of that size the prediction gives +0.24%, nearer the +0.18% of the whole channel. Wrong decisions alone leave D - Doff exact, but with a scale error of integrator 1 they move it, and they double the swing of V1. The part of the drawn int1 that makes this dip is not found yet, and a strobe about 0.5 us after P2 closes would avoid it.
+The prediction uses ideal comparators. In the bench's bridge conversion at ff_hot on the first drawn cut, comparator 1 decided -1 twice on V1 = +133 mV (0.49 Vr), where the schematic cells decide +1, so V1 reached 2 Vr. A probe of that strobe on a 2 ns grid (a cut copy of the bench, 174 CPU s) shows V1 falling from +133 mV to -28 mV while STB rises, within 12 ns of P2 closing, and coming back within 0.4 us. V2 falls by 190 mV at the same edge, under comparator 2's strobe. With a comparator-1 threshold of that size the prediction gives +0.24%, nearer the +0.18% of the whole channel. Wrong decisions alone leave D - Doff exact, but with a scale error of integrator 1 they move it, and they double the swing of V1. The part of the drawn int1 that makes this dip is not found yet, and a strobe about 0.5 us after P2 closes would avoid it.
 
-The fix is a change to the layout of int1 (`layout/int1.tcl`, checked in `signoff/int1.toml`), and it is not drawn yet:
+The remaining scale error needs about 5 fF less coupling on the Ci1 columns of int1_cap. Estimated from the extraction, the same balance can also be had by giving Cref1 0.38 fF more coupling to TOP and Cs1 5.0 fF more (a longer CSB spur), so that all three carry about 38.5 fF.
 
-1. Shield the OIN and OIP lines of the int1_sw channel from every output line (V1P, V1N, OOP, OON) with VSS lines, or move that pair beside SUMP and SUMN.
-2. Give each Cref1 bottom-plate line 0.70 fF of coupling to its own top-plate line, so that the wiring parasitics of Cs1, Cref1 and Ci1 stand in the ratio 53 to 4 to 53.
-
-The first amplifier output after the reversal needs REV at the amplifier one cycle earlier, at the falling edge of the last integration cycle of the first half, while the integrators still take it in the reset cycle. That output then feeds only the tail cycle's integration, which the reset discards. This changes the sequencer and the clock generator. A copy of the bench with these three changes emulated (the chopper couplings taken out by negative capacitors, 0.70 fF added between CRBP and TOPP and between CRBN and TOPN, REVA one cycle earlier) gives the figures below.
+The first amplifier output after the reversal needs REV at the amplifier one cycle earlier, at the falling edge of the last integration cycle of the first half, while the integrators still take it in the reset cycle. That output then feeds only the tail cycle's integration, which the reset discards. This changes the sequencer and the clock generator. A copy of the bench on the first drawn cut with the layout changes and this one emulated (the chopper couplings taken out by negative capacitors, 0.70 fF added between CRBP and TOPP and between CRBN and TOPN, REVA one cycle earlier) gives the figures below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -150,9 +165,9 @@ The first amplifier output after the reversal needs REV at the amplifier one cyc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (+0.18% in the whole channel at ff_hot, +0.25% to +0.29% predicted by `loop_gain` at the three corners) until int1 is redrawn as described under Gain error.
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
 
-The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 1.8% short of Vexc x 4/53 while REVI is low and 0.25% short while it is high (0.01% on the schematic cells). The cause is not found. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
+The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 0.25% to 0.29% short of Vexc x 4/53 in both REVI states (0.01% on the schematic cells), because of the same coupling on Ci1. The first drawn cut was 1.8% short while REVI was low. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
 ## Set-up
 
@@ -203,7 +218,7 @@ The clock bench runs in CI as well, where three rows hold its phase timing (`clo
 | `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), the forced decision 9.2 ns after the strobe, release 10.8 ns after the next one |
 | `amp_wake` at ss_cold | from clamped ground nodes the output common mode is within 6.2 mV after eight settling cycles, gain 20.000 (DR6) |
 | `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal |
-| `loop_gain` at tt and ff_hot | predicted gain error +0.28% and +0.29% on the drawn int1 (see Gain error) |
+| `loop_gain` at tt and ff_hot | predicted gain error -0.089% and -0.115% on the drawn int1 (see Gain error) |
 
 `int1_step` ran before the comparator's input pair was made 1% unequal, and `amp_wake` and `int1_step` ran before the first integrator was drawn and before the comparator took FORCE at its strobe. Neither has been run again since. The `clocks_cross` rows come from `signoff sim` runs on the clock generator of three events an edge, and `comp_force` from a run on the comparator with FORCE at its strobe and the dummy on XN.
 
@@ -215,7 +230,8 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 |---|---|---|---|---|---|
 | channel, whole run (137 cycles) | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
 | channel, 800 us (16 cycles) | 562 s | 549 s | | 40630 and 39707 | `signoff sim` of a cut copy, clock generator of three events an edge, pivtol 1e-20 at ss_cold |
-| loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | 1515 s | 853 s | 80199, 72405 and 79506 | `signoff sim` beside other runs, drawn cells |
+| loop_gain, two conversions of 8 + 8 cycles after wake-up | 881 s | 1515 s | 853 s | 80199, 72405 and 79506 | `signoff sim` beside other runs, first drawn cut |
+| the same on the present drawn cells | 730 s | | 762 s | 80340 and 79805 | `signoff sim` beside other runs |
 | offset, one seed | 313 to 397 s | 405 to 448 s | 299 to 366 s | about 55000, 49000 and 55000 | CI |
 | clocks | 29.7 s | 38.9 s | 27.5 s | | CI |
 | gain, three gains | 114 s | 109 s | 105 s | | CI |
