@@ -96,6 +96,8 @@ First integrator layout
 - The dummy units' top plates did not connect in LVS. A TopVia1 area of 0.6 um yields no cut, because Magic places 0.42 um cuts 0.1 um inside the area. The areas are 0.62 um.
 - KLayout reported M5.f at the empty slots of the outer columns: Metal5 wider than 5 um with more than 10 um of parallel run needs 0.6 um of space. The VSS fill keeps 0.6 um from the next column.
 
+- The int1_sw channel now carries VSS shields around the OTA input lines (OIN, OIP) and between each top-plate line and its Cs bottom-plate line. Shielding TOP from CSB alone gave a Cs1/Cref1 error of -0.21% at tt, because the capacitor array by itself gives Cs1 4.0 fF less bottom-to-top coupling than 53/4 times that of Cref1. The last 32 um of that shield therefore carries CSB, which brings the error to -0.011% at tt. If either cell changes, the spur length must be set again from a fresh extraction of both.
+- With the channel shielded, OIP still coupled 2.7 to 3.0 fF to V1N and OOP, and SUMP 4.3 fF to V1P, through neighbouring stubs of the reset, chopper and settling switches in the device rows. Dummy pairs now divide those switch groups, every OI-to-output coupling is 0.2 to 0.4 fF, and the scale error of integrator 1 with REVI low fell from -0.47% to -0.26% at tt. ``loop_gain`` predicts -0.089% at tt and -0.115% at ff_hot. What is left is Ci1's wiring coupling inside int1_cap (38.3 to 38.7 fF against 33.5 fF, 32.0 fF of it SUM to V1), about 0.05% of scale a fF, and the first amplifier output after the reversal.
 
 Channel offset
 --------------
