@@ -99,6 +99,8 @@ First integrator layout
 - The channel's gain error before calibration was +0.18% at ff_hot against the 0.05% budget, and the ``loop_gain`` bench predicts +0.28%, +0.25% and +0.29% at tt, ss_cold and ff_hot for halves of 32 on the drawn cells (-0.06% on the schematic cells). The CSBP line runs beside TOPP in the int1_sw channel, so Cs1 carries about 10 fF more bottom-to-top coupling than 53/4 times the share of Cref1, and Cs1/Cref1 is 0.43% to 0.52% high. OIN and OIP run beside the output lines (about 30 fF a side), so with REVI = 0 that coupling sits across Ci1 and integrator 1's scale is 1.6% to 2.0% low, against 0.25% low with REVI = 1. A copy of the bench with these couplings cancelled and 0.70 fF added between each Cref1 bottom-plate line and its top-plate line, and with the amplifier reversed one cycle earlier, predicts +0.019% to +0.025%.
 - The first amplifier output after the reversal is 1.1% to 1.7% low (C3, see amp_sc), which gives -0.04% to -0.05% of gain error. Reversing the amplifier one cycle earlier, at the falling edge of the first half's last integration cycle, brings that output to within 0.016% in a copy of the bench. It needs the sequencer and clk_gen and is not made.
 - The first fit of ``loop_gain.tcl`` left 86 uV per cycle in the first half at ff_hot. A step whose phase 2 holds the amplifier's reversal carries the reversed output into the held V1 through the Cs1 bottom plates (about 0.3 mV). The script leaves those steps out.
+- The int1_sw channel now carries VSS shields around the OTA input lines (OIN, OIP) and between each top-plate line and its Cs bottom-plate line. Shielding TOP from CSB alone gave a Cs1/Cref1 error of -0.21% at tt, because the capacitor array by itself gives Cs1 4.0 fF less bottom-to-top coupling than 53/4 times that of Cref1. The last 32 um of that shield therefore carries CSB, which brings the error to -0.011% at tt. If either cell changes, the spur length must be set again from a fresh extraction of both.
+- With the channel shielded, OIP still coupled 2.7 to 3.0 fF to V1N and OOP, and SUMP 4.3 fF to V1P, through neighbouring stubs of the reset, chopper and settling switches in the device rows. Dummy pairs now divide those switch groups, every OI-to-output coupling is 0.2 to 0.4 fF, and the scale error of integrator 1 with REVI low fell from -0.47% to -0.26% at tt. ``loop_gain`` predicts -0.089% at tt and -0.115% at ff_hot. What is left is Ci1's wiring coupling inside int1_cap (38.3 to 38.7 fF against 33.5 fF, 32.0 fF of it SUM to V1), about 0.05% of scale a fF, and the first amplifier output after the reversal.
 
 Channel offset
 --------------

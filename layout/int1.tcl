@@ -160,19 +160,41 @@ proc port_labels {ports x} {
 }
 
 # Draw the channel, one line a net plus VSS shields
-# A net named again is a shield line of that net, tied at the left end.
+# A net named again is a shield line of that net, tied at the left end. A line given
+# as {shield net length} is a shield whose right end, of that length, belongs to the
+# net on a neighbouring line and is joined to it there.
 proc tracks {lines x1 x2 y0} {
     global track shields track_pitch track_width
     set shields {}
+    set spurs {}
+    set half [expr {$track_width / 2.0}]
     set y $y0
-    foreach net $lines {
+    foreach line $lines {
+        lassign $line net owner length
         if {[info exists track($net)]} {
             lappend shields $y
         } else {
             set track($net) $y
         }
-        rect metal4 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
+        if {$owner eq ""} {
+            rect metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        } else {
+            set xs [expr {$x2 - $length}]
+            rect metal4 $x1 [expr {$y - $half}] [expr {$xs - 1.0}] [expr {$y + $half}]
+            rect metal4 $xs [expr {$y - $half}] $x2 [expr {$y + $half}]
+            lappend spurs [list $owner $y]
+        }
         set y [expr {$y + $track_pitch}]
+    }
+
+    # Join each spur to its net at the right end
+    foreach spur $spurs {
+        lassign $spur owner y
+        set yo $track($owner)
+        if {abs($yo - $y) > $track_pitch + 0.01} {
+            error "tracks: the spur of $owner is not beside its line"
+        }
+        rect metal4 [expr {$x2 - $track_width}] [expr {min($y, $yo) - $half}] $x2 [expr {max($y, $yo) + $half}]
     }
     return $y
 }
@@ -338,7 +360,7 @@ proc two_rows {cell ports lines nrow prow caps} {
 # and its partner on the right with drain and source swapped, so that both sides
 # of every pair see the same neighbours. Devices that mirror onto themselves (the
 # shorting switches) sit in the middle. Groups run from the outer edge inwards, and
-# a dummy divides the first group from the rest.
+# a dummy pair stands wherever the list has a bar.
 proc mirror_row {devices pairs groups dummy} {
     foreach pair $pairs {
         lassign $pair p n
@@ -400,21 +422,22 @@ proc mirror_row {devices pairs groups dummy} {
         }
     }
 
-    # Order the pairs by group, outer edge first
+    # Order the pairs by group, outer edge first, with a dummy pair at each bar
     set ordered {}
-    set index 0
+    set dummies 0
     foreach prefix $groups {
+        if {$prefix eq "|"} {
+            set name [lindex $dummy 0][incr dummies]
+            lappend ordered [list [concat ${name}L [lrange $dummy 1 end]] [concat ${name}R [lrange $dummy 1 end]]]
+            continue
+        }
         foreach entry $left {
             if {[string match $prefix* [lindex $entry 0 0]]} {
                 lappend ordered $entry
             }
         }
-        if {$index == 0} {
-            lappend ordered [list [concat [lindex $dummy 0]L [lrange $dummy 1 end]] [concat [lindex $dummy 0]R [lrange $dummy 1 end]]]
-        }
-        incr index
     }
-    if {[llength $ordered] != [llength $left] + 1} {
+    if {[llength $ordered] != [llength $left] + $dummies} {
         error "mirror_row: a device belongs to no group"
     }
     set row {}
@@ -456,10 +479,21 @@ proc int1_sw {} {
     set clocks {P1 P1B P2 P2B P1D P1DB P2D P2DB REVI REVIB R1 R1B G24 G24B SETTLE SETTLEB}
     set decision_pairs {{D1 D1B} {DPB DNB} {DN DP} {DPM DNM}}
     set pairs {{SUMP SUMN} {TOPP TOPN} {CSBP CSBN} {CRBP CRBN} {CXBP CXBN} {V1P V1N} {OIN OIP} {OOP OON} {AOP AON}}
-    set lines [concat $clocks [nest $decision_pairs] VSS [nest $pairs] {VSS VCM REFP REFN VDDA}]
+
+    # Shield the top plates from the Cs bottom plates and the OTA inputs from the outputs
+    # An OI line beside V1 or OO lies across Ci1 through the chopper. The array gives
+    # Cs1 about 4 fF less bottom-to-top coupling than 53/4 times that of Cref1, so the
+    # last 32 um of the shield beside TOP belong to CSB and make up the difference.
+    set spur 32.0
+    set channel [list {SUMP SUMN} {TOPP TOPN} [list [list VSS CSBP $spur] [list VSS CSBN $spur]] {CSBP CSBN} {CRBP CRBN} {CXBP CXBN} {V1P V1N} \
+        {VSS VSS} {OIN OIP} {VSS VSS} {OOP OON} {AOP AON}]
+    set lines [concat $clocks [nest $decision_pairs] VSS [nest $channel] {VSS VCM REFP REFN VDDA}]
 
     # Rows mirrored about the middle
-    set groups {MD MRF MSA MTP MRS MCI MCO MST}
+    # Divide the top-plate, reset, chopper and settling switches with dummies
+    # Their stubs run side by side through the channel, so without a quiet stub between
+    # them TOP, SUM and OI couple to V1 and OO across Ci1.
+    set groups {MD | MRF MSA MTP | MRS | MCI | MCO | MST |}
     set all_pairs [concat $pairs $decision_pairs]
     set nrow [concat {{DN1 nmos 1 0.45 VSS VSS VSS}} [mirror_row $rows(nmos) $all_pairs $groups {DNS nmos 1 0.45 VSS VSS VSS}] {{DN2 nmos 1 0.45 VSS VSS VSS}}]
     set prow [concat {{DP1 pmos 1 0.45 VDDA VDDA VDDA}} [mirror_row $rows(pmos) $all_pairs $groups {DPS pmos 1 0.45 VDDA VDDA VDDA}] {{DP2 pmos 1 0.45 VDDA VDDA VDDA}}]
