@@ -45,7 +45,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.3, 6.8 and 8.4 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 9.0, 8.3 and 10.3 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 4 at each corner with a 240-minute time-out on the netlists of commit 1bbe0d3 (comparators strobing from P1D), made beside and after the CI run. In every one the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the bridge conversion gives D = 465 against 461 and the code 3590 against 3577, 13 LSB or two steps high. The exact D - Doff is 0.20% to 0.25% high, which is the gain error of the drawn first integrator that the `loop_gain` bench predicts (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt misses its 12 LSB by one step while channel meets its 20 LSB at every corner. The exact raw offset at tt, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). On those cells a whole channel run at tt (attempt 5, `signoff sim`, 5497 CPU s, 364865 points) gives 7 LSB, code 3584 against 3577 with Doff = +1, and meets channel_tt. `signoff run signoff/int1.toml` gives SIGNOFF PASS on them, and one offset run at tt without mismatch reads 21.1 uV (against 19.2 uV on the first cut) with a predicted channel raw offset of 23.4 uV. Every other figure in the table above, the offset rows included, comes from the first drawn cut until the next CI run. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.3, 6.8 and 8.4 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 9.0, 8.3 and 10.3 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 4 at each corner with a 240-minute time-out on the netlists of commit 1bbe0d3 (comparators strobing from P1D), made beside and after the CI run. In every one the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the bridge conversion gives D = 465 against 461 and the code 3590 against 3577, 13 LSB or two steps high. The exact D - Doff is 0.20% to 0.25% high, which is the gain error of the drawn first integrator that the `loop_gain` bench predicts (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt misses its 12 LSB by one step while channel meets its 20 LSB at every corner. The exact raw offset at tt, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). On those cells a whole channel run at tt (attempt 5, `signoff sim`, 5497 CPU s, 364865 points) gives 7 LSB, code 3584 against 3577 with Doff = +1, and meets channel_tt. `signoff run signoff/int1.toml` gives SIGNOFF PASS on them, one offset run at tt without mismatch reads 21.1 uV (against 19.2 uV on the first cut) with a predicted channel raw offset of 23.4 uV, and `signoff sim` of the offset bench with ten seeds reads 17.1 to 23.2 uV at tt, 8.5 to 14.5 uV at ss_cold and 22.0 to 31.4 uV at ff_hot (offset_cancelled met). Every other figure in the table above, the offset rows included, comes from the first drawn cut until the next CI run. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
