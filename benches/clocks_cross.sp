@@ -235,13 +235,14 @@ meas tran b_p1 when v(p1)=$&half rise=1 td=55u
 meas tran b_p1b when v(p1b)=$&half fall=1 td=55u
 meas tran b_p1d when v(p1d)=$&half rise=1 td=55u
 meas tran b_p1db when v(p1db)=$&half fall=1 td=55u
-let gap12 = min(min(a_p2, a_p2b), min(a_p2d, a_p2db)) - max(max(a_p1, a_p1b), max(a_p1d, a_p1db))
+let close12 = min(min(a_p2, a_p2b), min(a_p2d, a_p2db))
+let gap12 = close12 - max(max(a_p1, a_p1b), max(a_p1d, a_p1db))
 let gap21 = min(min(b_p1, b_p1b), min(b_p1d, b_p1db)) - max(max(b_p2, b_p2b), max(b_p2d, b_p2db))
 let non_overlap_ns = min(gap12, gap21)*1e9
 let dp1 = min(a_p1d, a_p1db) - max(a_p1, a_p1b)
 let dp2 = min(b_p2d, b_p2db) - max(b_p2, b_p2b)
 let bottom_plate_delay_ns = min(dp1, dp2)*1e9
-let strobe_lead_ns = (min(min(a_p2, a_p2b), min(a_p2d, a_p2db)) - a_stb)*1e9
+let strobe_lead_ns = (close12 - a_stb)*1e9
 print non_overlap_ns bottom_plate_delay_ns strobe_lead_ns
 
 shell python3 -c "import os;p=open('/proc/%d/stat'%os.getppid()).read().split(')')[1].split()[1];s=open('/proc/'+p+'/stat').read().split(')')[1].split();print('cpu_s = %.2f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"
