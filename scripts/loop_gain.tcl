@@ -96,6 +96,8 @@ foreach {key value} $argv {
 }
 if {[dict get $options -log] eq ""} { fail "missing -log" }
 set gain [dict get $options -gain]
+if {$gain ni {16 20 24}} { fail "bad gain '$gain'" }
+set units [expr {$gain == 24 ? 5 : 4}]
 set half [dict get $options -half]
 
 # Read each cycle of both conversions
@@ -123,7 +125,7 @@ foreach key $ratios {
     }
 }
 set vexc [dict get $runs $ratio 12 exc]
-set reference [expr {$vexc * 4 / 53.0}]
+set reference [expr {$vexc * $units / 53.0}]
 puts "read [llength $ratios] conversions, excitation $vexc V"
 
 # Fit the steps of each half over both conversions
@@ -185,7 +187,7 @@ proc exact {cycles reference} {
     set last [dict get $cycles 24 held]
     expr {$d + $last + ([dict get $cycles 24 v2] - $last * $reference) / $reference}
 }
-set input [expr {$gain * $ratio * 53 / 4.0}]
+set input [expr {$gain * $ratio * 53.0 / $units}]
 set span [expr {[exact [dict get $runs $ratio] $reference] - [exact [dict get $runs 0] $reference]}]
 puts [format "bench_gain_error_pct = %.4f" [expr {100 * ($span / (42 * $input) - 1)}]]
 
