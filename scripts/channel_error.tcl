@@ -1,25 +1,18 @@
 #!/usr/bin/env tclsh
 # Channel error against the ideal code
 
-proc fail {message} {
-    puts stderr "channel_error: $message"
-    exit 2
-}
+set script_name channel_error
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Read the arguments
 set usage "usage: channel_error.tcl -log FILE -spice FILE -ratio R -half N -gain G"
-set options [dict create -log "" -spice "" -ratio "" -half "" -gain ""]
-if {[llength $argv] % 2} { fail $usage }
-foreach {key value} $argv {
-    if {![dict exists $options $key]} { fail "unknown option '$key'" }
-    dict set options $key $value
-}
+set options [read_options $usage [dict create -log "" -spice "" -ratio "" -half "" -gain ""] $argv]
 dict for {key value} $options {
     if {$value eq ""} { fail "missing $key" }
 }
 set gain [dict get $options -gain]
 set half [dict get $options -half]
-if {$gain ni {16 20 24}} { fail "bad gain '$gain'" }
+reference_units $gain
 if {![string is integer -strict $half] || $half < 4} { fail "bad half length '$half'" }
 
 # Read the conversions the sequencer logged
@@ -75,8 +68,7 @@ foreach name {code d_first d_second doff_first doff_second d_exact doff_exact} {
 # Add what is left of V2 after the final decision, in units of Vr
 # The final strobe's decision counts one more reference step, so the
 # residue is V2 minus that step, and D + residue/Vr holds the input exactly.
-set reference [expr {$gain == 24 ? 5 : 4}]
-set vr [expr {$vexc * $reference / 53.0}]
+set vr [reference_v $vexc $gain]
 set norm [expr {($half - 2) * ($half - 1)}]
 proc exact_d {conversion v2 vr} {
     set d [expr {[dict get $conversion d_first] + [dict get $conversion d_second]}]

@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
 # Ideal todzero conversion
 
-proc fail {message} {
-    puts stderr "ideal_code: $message"
-    exit 2
-}
+set script_name ideal_code
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Parse a decimal or a fraction into an exact numerator and denominator
 proc exact {text} {
@@ -107,18 +105,12 @@ proc convert {input scale half {threshold1 0} {threshold2 0}} {
 # conversions. The gain error scales the bridge input alone. Comparator
 # offsets are in units of the reference Vr.
 set usage "usage: ideal_code.tcl -ratio R ?-half N? ?-gain 16|20|24? ?-cal 0|1? ?-offset R? ?-gain_error E? ?-comp1 C? ?-comp2 C?"
-set options [dict create -ratio "" -half 64 -gain 20 -cal 1 -offset 0 -gain_error 0 -comp1 0 -comp2 0]
-if {[llength $argv] % 2} { fail $usage }
-foreach {key value} $argv {
-    if {![dict exists $options $key]} { fail "unknown option '$key'" }
-    dict set options $key $value
-}
+set options [read_options $usage [dict create -ratio "" -half 64 -gain 20 -cal 1 -offset 0 -gain_error 0 -comp1 0 -comp2 0] $argv]
 if {[dict get $options -ratio] eq ""} { fail "missing -ratio" }
 set half [dict get $options -half]
 set gain [dict get $options -gain]
 set calibrate [dict get $options -cal]
 if {![string is integer -strict $half] || $half < 4} { fail "bad half length '$half'" }
-if {$gain ni {16 20 24}} { fail "bad gain '$gain'" }
 if {$calibrate ni {0 1}} { fail "bad calibration flag '$calibrate'" }
 set ratio [exact [dict get $options -ratio]]
 set offset [exact [dict get $options -offset]]
@@ -128,7 +120,7 @@ set comparator2 [exact [dict get $options -comp2]]
 
 # Scale an input ratio by gain and the reference Vexc x Cref/53
 # Every quantity is an integer count of 1/scale of Vr.
-set reference [expr {$gain == 24 ? 5 : 4}]
+set reference [reference_units $gain]
 set norm [expr {($half - 2) * ($half - 1)}]
 
 proc run_conversion {ratio} {

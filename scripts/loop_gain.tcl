@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
 # Loop gain of the integrators
 
-proc fail {message} {
-    puts stderr "loop_gain: $message"
-    exit 2
-}
+set script_name loop_gain
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Solve a small linear least-squares problem by its normal equations
 proc fit {rows values} {
@@ -88,16 +86,10 @@ proc gain_error_pct {input half parameters} {
 
 # Read the arguments
 set usage "usage: loop_gain.tcl -log FILE ?-gain G? ?-half N?"
-set options [dict create -log "" -gain 20 -half 32]
-if {[llength $argv] % 2} { fail $usage }
-foreach {key value} $argv {
-    if {![dict exists $options $key]} { fail "unknown option '$key'" }
-    dict set options $key $value
-}
+set options [read_options $usage [dict create -log "" -gain 20 -half 32] $argv]
 if {[dict get $options -log] eq ""} { fail "missing -log" }
 set gain [dict get $options -gain]
-if {$gain ni {16 20 24}} { fail "bad gain '$gain'" }
-set units [expr {$gain == 24 ? 5 : 4}]
+set units [reference_units $gain]
 set half [dict get $options -half]
 
 # Read each cycle of both conversions
@@ -125,7 +117,7 @@ foreach key $ratios {
     }
 }
 set vexc [dict get $runs $ratio 12 exc]
-set reference [expr {$vexc * $units / 53.0}]
+set reference [reference_v $vexc $gain]
 puts "read [llength $ratios] conversions, excitation $vexc V"
 
 # Fit the steps of each half over both conversions

@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
 # Offset after cancellation
 
-proc fail {message} {
-    puts stderr "offset_figure: $message"
-    exit 2
-}
+set script_name offset_figure
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Sum the two halves as integrator 2 would, per integration and per unit gain
 # V1 after each half's last integration holds every integration of that half
@@ -54,11 +52,7 @@ proc gain_list {key text} {
 
 set usage "usage: offset_figure.tcl -first V -last V -gain G -integrations N | -log FILE -gains G,G \[-zero-gains G,G\] -integrations N \[-max-reading V\] \[-channel-half N\]"
 set options [dict create -first "" -last "" -gain "" -log "" -gains "" -zero-gains "" -integrations "" -max-reading 0.1 -channel-half ""]
-if {[llength $argv] == 0 || [llength $argv] % 2} { fail $usage }
-foreach {key value} $argv {
-    if {![dict exists $options $key]} { fail "unknown option '$key'" }
-    dict set options $key $value
-}
+set options [read_options $usage $options $argv]
 set count [number -integrations [dict get $options -integrations]]
 if {$count < 1 || $count != int($count)} { fail "bad integration count '$count'" }
 set limit [number -max-reading [dict get $options -max-reading]]
@@ -130,7 +124,7 @@ foreach {mode gains name} [list bridge $bridge_gains offset_uv zero $zero_gains 
     set prefix [expr {$mode eq "bridge" ? "offset_channel" : "offset_zero_channel"}]
     set predictions {}
     foreach gain $gains {
-        set reference [expr {$excitation * ($gain == 24 ? 5 : 4) / 53.0}]
+        set reference [reference_v $excitation $gain]
         set sums {0 0 0}
         foreach part {first last} {
             set key v1_${part}_${mode}_g$gain

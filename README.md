@@ -275,7 +275,7 @@ The channel and agreement runs are each a single process of 75 CPU minutes, so a
 | rtl/ | `sequencer.sv` |
 | benches/ | ngspice testbenches, the bench bridge and the bench top level of the sequencer |
 | layout/ | `int1.tcl`, the Magic script that draws the first integrator |
-| scripts/ | `ideal_code.tcl`, `channel_error.tcl`, `offset_figure.tcl`, the capacitor array's schematic writer and the layout picture |
+| scripts/ | `ideal_code.tcl`, `channel_error.tcl`, `offset_figure.tcl`, `loop_gain.tcl`, `common.tcl` (their option reading and reference step), `bench_cost.tcl`, the capacitor array's schematic writer and the layout picture |
 | signoff/ | configurations (`todzero.toml`, `int1.toml`), locked and staged limits, and the pending list |
 | tests/ | tests of the scripts (`tclsh tests/run.tcl`) |
 | doc/ | design review table and design failures |
