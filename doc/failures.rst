@@ -151,6 +151,8 @@ Simulation cost
 - Most points of each clock edge came from the truncation-error check on small charges. ngspice holds each charge to reltol x max(abs(q), chgtol) a step, so at reltol = 1e-4 and the default chgtol of 1e-14 every gate and junction charge of the switches, clock drivers and comparators was held to 1e-18 C. In the 1 us after a CLK edge at tt, 317 points fell at 0 to 40 ns (level-shifter outputs, first gates of the clock generator, comparator reset nodes), 175 at 60 to 100 ns (delayed copies and switch gates) and 254 at 160 to 200 ns (DAC switch nodes). With chgtol = 1e-13 an 800 us run needs half the points, with the same decisions and V1, V2 within 12 uV at every CLK edge at tt, ss_cold and ff_hot (433, 428 and 375 CPU s against 680, 727 and 592 s side by side). It was set in the channel bench and taken out again (next item).
 - With chgtol = 1e-13 the channel bench on the clock generator that strobes from P1D stopped at tt with "timestep too small" (node inp) at 3.58 us in the supply ramp, after 223 points, where the same setting had run through on the generator that strobed from P2B. chgtol = 5e-14 and 2e-14 ran the first 100 us at tt on the new generator (1623 and 2001 points, 41.7 and 44.5 CPU s). No chgtol has been judged by whole runs at both settings at every corner, so the bench runs at the default again.
 - chgtol = 3e-13 and 1e-12 stopped the channel bench at tt with "timestep too small" at 1.65 to 1.69 us in the supply ramp, after 17 or 18 accepted points. The cause is not found, so the bench stays at 1e-13.
+- Whole runs on the shielded int1_sw (commit 231925b netlists, `signoff sim` with eight runs sharing the machine): chgtol = 5e-14 stopped at ff_hot with "timestep too small" at 2.59 us in the supply ramp. chgtol = 2e-14 ran through the ramp at all three corners but stopped at ss_cold at 5.06 ms (3121 CPU s, 163027 accepted points, about 38% fewer points than the default to that time). Neither survives every corner, so neither is used.
+- A copy of the bench with the battery and the excitation at full voltage from the first time point, so that the channel starts powered down instead of from a ramp, did not find its operating point at any corner ("Transient op failed, timestep too small"), so the ramp stays.
 - ``.option trtol`` in a deck has no effect beside XSPICE devices, which reset any trtol above 1 to 1. Only ``set xtrtol`` gets past that, and it was not screened.
 - With 5 ns edges on the sequencer's outputs instead of 1 ns, the channel run stopped with "timestep too small" 17 to 18 ns after a rising CLK edge (260.017 us at the default chgtol, 760.018 us at 1e-13), and the 0 to 40 ns group kept its points (311 against 314 a cycle). The edges stay at 1 ns.
 
