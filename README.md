@@ -14,7 +14,7 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 8912f3c (`make test` in a clean clone: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes about 75 CPU minutes, longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 8912f3c (`make test` in a clean clone: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes 84 to 117 CPU minutes (92 at tt on the present cells), longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The first amplifier output after the reversal needs REV at the amplifier one cyc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes about 75 CPU minutes against the 60 that CI gives it and the 25 of its budget. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes 84 to 117 CPU minutes against the 60 that CI gives it and the 25 of its budget. The cost budget was missed after the recorded attempts of `doc/failures.rst` (Simulation cost): fewer events a clock edge, fewer devices, pivtol at ss_cold, chgtol at four settings, trtol and reltol, a ramp-free start. Each bench therefore has `minutes` from its measured CPU time plus 30% (see Bench CPU time), except the channel, which keeps 60 because its own 110 to 150 would take `make test` past 110 minutes. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
 
 The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 0.25% to 0.29% short of Vexc x 4/53 in both REVI states (0.01% on the schematic cells), because of the same coupling on Ci1. The first drawn cut was 1.8% short while REVI was low. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
@@ -178,7 +178,7 @@ The drawn first integrator leaves a residue of about 0.3 mV at V1 per integratio
 
 You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic, Tcl and the sign-off command `signoff`, which is installed on the design machines and brings its own KLayout and netgen. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
-    make channel    # converts the bench bridge at typical and prints the code (about 75 CPU minutes)
+    make channel    # converts the bench bridge at typical and prints the code (about 90 CPU minutes)
     make test       # runs the script tests, then signoff run on signoff/int1.toml and signoff/todzero.toml
 
 `make crossings` runs each block's shortest bench where the supply, process and passive ranges cross, outside CI. `doc/crossings.rst` records the runs.
@@ -224,10 +224,10 @@ The clock bench runs in CI as well, where five rows hold its phase timing (`cloc
 | `clocks_cross` at ff, 2.1 V, 125 C, VDDL 1.32 V | every shifter flips, worst delay 28.0 ns, non-overlap 159.5 ns, bottom-plate delay 107.0 ns |
 | `comp_force` at tt | forced_ok = 1 with the input at the trip point (DR13), the forced decision 9.2 ns after the strobe, release 10.8 ns after the next one |
 | `amp_wake` at ss_cold | from clamped ground nodes the output common mode is within 6.2 mV after eight settling cycles, gain 20.000 (DR6) |
-| `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal |
+| `int1_step` at tt | V1 within 0.060 mV of the ideal update over 9 cycles and across a REVI reversal (schematic cells, before the comparator changes); on the present cells (drawn int1, `signoff sim`, 130 CPU s) the worst error is 1.59 mV, at the REVI reversal cycle |
 | `loop_gain` at tt and ff_hot | predicted gain error -0.089% and -0.115% on the drawn int1 (see Gain error) |
 
-`int1_step` ran before the comparator's input pair was made 1% unequal, and `amp_wake` and `int1_step` ran before the first integrator was drawn and before the comparator took FORCE at its strobe. Neither has been run again since. The `clocks_cross` rows come from `signoff sim` runs on the clock generator of three events an edge, and `comp_force` from a run on the comparator with FORCE at its strobe and the dummy on XN.
+The first `int1_step` figure comes from a run before the comparator's input pair was made 1% unequal, before the first integrator was drawn and before the comparator took FORCE at its strobe. On the present cells it reads 1.59 mV at the reversal cycle; the bench prints only the worst cycle, and the cause of the larger figure is not analysed yet. `amp_wake` at ss_cold on the present cells (60.2 CPU s) gives the same figures as before: common mode within 6.2 mV after eight settling cycles, gain 20.000. The `clocks_cross` rows come from `signoff sim` runs on the clock generator of three events an edge, and `comp_force` from a run on the comparator with FORCE at its strobe and the dummy on XN.
 
 ## Bench CPU time
 
@@ -235,6 +235,8 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 
 | bench | tt | ss_cold | ff_hot | points a run | source |
 |---|---|---|---|---|---|
+| channel, whole run (137 cycles), attempt 5 on the shielded int1_sw | 92 min (5497 s) | | | 364865 | `signoff sim`, commit 231925b netlists |
+| channel, whole run, chgtol = 2e-14 (not adopted) | | stopped at 5.06 ms after 52 min (3121 s) | | 163027 to the stop | `signoff sim` beside seven other runs, commit 231925b netlists; chgtol = 5e-14 stopped at ff_hot at 2.59 us |
 | channel, whole run (137 cycles) | 117 min (7036 s) | 115 min (6883 s) | 84 min (5015 s) | 364300, 357010 and 348414 | `signoff sim` of attempt 4, commit 1bbe0d3 netlists; tt and ss_cold beside the CI run at nice 19, ff_hot beside it for its first hour |
 | channel, whole run (137 cycles), attempt 3 | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
 | channel, 800 us (16 cycles) | 562 s | 549 s | | 40630 and 39707 | `signoff sim` of a cut copy, clock generator of three events an edge, pivtol 1e-20 at ss_cold |
@@ -246,6 +248,12 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 | clocks | 24.1 s | 26.8 s | 23.2 s | 7334, 7474 and 6983 | CI |
 | gain, three gains | 94.6 s | 106.2 s | 96.7 s | about 22700, 21900 and 22900 a gain | CI |
 | int_ota_ac, amp_ota_ac, bias_start, powerdown, noise | 0.2 to 8.8 s each | | | | CI |
+| offset, one seed, present cells | 288.6 and 300.7 s | 351.8 and 360.2 s | 285.4 and 293.3 s | about 49900, 43400 and 50100 | `signoff sim --samples 2`, three corners side by side, two runs each |
+| gain, one run a gain, present cells | 29.9 to 33.0 s | 33.8 to 42.0 s | 29.8 to 33.4 s | about 22700, 21900 and 22900 | the same `signoff sim` runs |
+| clocks, present cells | 24.2 to 33.0 s | 30.1 to 38.0 s | 22.3 to 24.8 s | 7334, 7474 and 6983 | the same |
+| int_ota_ac, amp_ota_ac, bias_start, powerdown, noise, present cells | 0.1 to 8.0 s | 0.1 to 11.0 s | 0.1 to 8.5 s | | the same; int1 `int_ota_ac` 6.6, 8.3 and 5.8 s |
+| clocks_cross, comp_force, int1_step | 16.2, 22.3 and 130.4 s | 18.8 s (clocks_cross) | | 4489, 24433 and 41509 | `signoff sim`, one run each |
+| amp_wake | | 60.2 s | | 37740 | `signoff sim` |
 
 The cost of the channel run is set by the switching events of each clock edge and by the number of devices evaluated at every time point. The clock generator now makes three events an edge with 100 MOS instead of five with 176, which cut a 400 us run at tt from 311.5 to 242.6 CPU s. At ss_cold an iteration cost three times as much as at tt because Sparse orders the matrix once, at the first time point with every device off, and at -40 C the default pivot threshold of 1e-13 S rejected most diagonal entries, so the factors carried 29002 fill-in entries against 4448 at tt. The channel bench sets pivtol = 1e-20, which leaves tt, ff_hot and a mismatch seed on exactly the same time points and brings ss_cold to the cost of tt. With the default chgtol a whole run takes about 75 CPU minutes at each corner on an idle machine (scaled from the 800 us runs) and 118 to 124 CPU minutes beside a CI run, three times the 25 minute budget or more, because about 2150 of the 2353 points of a cycle fall within 1 us of a clock edge, in the response of the switched-capacitor circuits to the switch edges. Those points are mostly set by the truncation error of small gate and junction charges, which ngspice holds to reltol x chgtol when they are below chgtol. Raising chgtol from 1e-14 to 1e-13 halved the points of a run and left every decision the same over 800 us at the three corners, and a whole run at tt then took 58 CPU minutes beside other runs (about 48 on an idle machine, scaled from the 800 us runs). A chgtol of 3e-13 or 1e-12 stops in the supply ramp, and 1e-13 itself stopped there at tt once the comparators strobed from P1D, so the bench is back at the default chgtol until a setting has been judged by whole runs at both settings at every corner.
 
@@ -264,7 +272,7 @@ CI runs on 8 cores. The schedule below is cycles x CPU seconds a cycle at each c
 | model_zero, ten seeds of block runs at three corners, to come | 30 | 5 | 150 | 19 on 8 cores |
 | model_inl, logic and flow, to come | 3 | 5 | 15 | 5 |
 
-The channel and agreement runs are each a single process of 75 CPU minutes, so a CI run takes at least that long however many cores it has, and the whole comes to about 830 core-minutes, 104 minutes on 8 cores if every core is busy. This fits the 110 minutes only if the six long runs start first, and it is far over the 30 minute aim. CI therefore still cuts each channel run at 60 minutes (`minutes = 60`), and the channel rows stay in `signoff/pending` with the figures of the whole runs made outside CI.
+The channel and agreement runs are each a single process of 75 to 117 CPU minutes, so a CI run takes at least that long however many cores it has, and the whole comes to about 830 core-minutes, 104 minutes on 8 cores if every core is busy. This fits the 110 minutes only if the six long runs start first, and it is far over the 30 minute aim. CI therefore still cuts each channel run at 60 minutes (`minutes = 60`), and the channel rows stay in `signoff/pending` with the figures of the whole runs made outside CI. Because the budget was missed after the recorded attempts, each bench's `minutes` in `signoff/todzero.toml` and `signoff/int1.toml` is its largest measured CPU time above plus 30%, rounded up to a whole minute, with the figure in a comment beside it: 10 minutes for an offset run (438 s in CI), 1 for each run of gain, clocks, noise, bias_start, powerdown, int_ota_ac, amp_ota_ac, clocks_cross and comp_force, 2 for amp_wake, 3 for int1_step and 33 for loop_gain. The channel's own would be 110 to 152 minutes, which would take `make test` past 110 minutes, so it keeps 60.
 
 ## Layout of the sources
 
