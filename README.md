@@ -231,7 +231,7 @@ The first `int1_step` figure comes from a run before the comparator's input pair
 
 ## Bench CPU time
 
-CI prints the CPU seconds, time points and iterations of every run from ngspice's `rusage` (`scripts/bench_cost.tcl`). The figures below come from the CI run on commit 8912f3c unless a line says otherwise. In that CI run `make test` took 5005 s (83 minutes) on 8 cores, of which the three channel runs, cut at 60 minutes, took the last hour, and every other bench had finished within the first 30 minutes. CPU seconds on the shared machine vary by about 10% between identical runs.
+CI prints the elapsed seconds of every run and the CPU seconds, time points and iterations of its last analysis from ngspice's `rusage` (`scripts/bench_cost.tcl`). The two differ only for decks with several analyses (gain, noise, int_ota_ac, amp_ota_ac), because a `reset` clears the analysis figures. A CI run with time-outs of one minute cut every gain run, whose last analysis takes about 35 s but whose two analyses together take 60 to 77 s; the time-outs now come from the elapsed time. The figures below come from the CI run on commit 8912f3c unless a line says otherwise. In that CI run `make test` took 5005 s (83 minutes) on 8 cores, of which the three channel runs, cut at 60 minutes, took the last hour, and every other bench had finished within the first 30 minutes. CPU seconds on the shared machine vary by about 10% between identical runs.
 
 | bench | tt | ss_cold | ff_hot | points a run | source |
 |---|---|---|---|---|---|
@@ -249,7 +249,7 @@ CI prints the CPU seconds, time points and iterations of every run from ngspice'
 | gain, three gains | 94.6 s | 106.2 s | 96.7 s | about 22700, 21900 and 22900 a gain | CI |
 | int_ota_ac, amp_ota_ac, bias_start, powerdown, noise | 0.2 to 8.8 s each | | | | CI |
 | offset, one seed, present cells | 288.6 and 300.7 s | 351.8 and 360.2 s | 285.4 and 293.3 s | about 49900, 43400 and 50100 | `signoff sim --samples 2`, three corners side by side, two runs each |
-| gain, one run a gain, present cells | 29.9 to 33.0 s | 33.8 to 42.0 s | 29.8 to 33.4 s | about 22700, 21900 and 22900 | the same `signoff sim` runs |
+| gain, one run a gain, present cells | 29.9 to 33.0 s | 33.8 to 42.0 s | 29.8 to 33.4 s | about 22700, 21900 and 22900 | the same `signoff sim` runs; these are the second of the run's two analyses, and the whole run takes 59.7 to 76.7 s |
 | clocks, present cells | 24.2 to 33.0 s | 30.1 to 38.0 s | 22.3 to 24.8 s | 7334, 7474 and 6983 | the same |
 | int_ota_ac, amp_ota_ac, bias_start, powerdown, noise, present cells | 0.1 to 8.0 s | 0.1 to 11.0 s | 0.1 to 8.5 s | | the same; int1 `int_ota_ac` 6.6, 8.3 and 5.8 s |
 | clocks_cross, comp_force, int1_step | 16.2, 22.3 and 130.4 s | 18.8 s (clocks_cross) | | 4489, 24433 and 41509 | `signoff sim`, one run each |
@@ -272,7 +272,7 @@ CI runs on 8 cores. The schedule below is cycles x CPU seconds a cycle at each c
 | model_zero, ten seeds of block runs at three corners, to come | 30 | 5 | 150 | 19 on 8 cores |
 | model_inl, logic and flow, to come | 3 | 5 | 15 | 5 |
 
-The channel and agreement runs are each a single process of 75 to 117 CPU minutes, so a CI run takes at least that long however many cores it has, and the whole comes to about 830 core-minutes, 104 minutes on 8 cores if every core is busy. This fits the 110 minutes only if the six long runs start first, and it is far over the 30 minute aim. CI therefore still cuts each channel run at 60 minutes (`minutes = 60`), and the channel rows stay in `signoff/pending` with the figures of the whole runs made outside CI. Because the budget was missed after the recorded attempts, each bench's `minutes` in `signoff/todzero.toml` and `signoff/int1.toml` is its largest measured CPU time above plus 30%, rounded up to a whole minute, with the figure in a comment beside it: 10 minutes for an offset run (438 s in CI), 1 for each run of gain, clocks, noise, bias_start, powerdown, int_ota_ac, amp_ota_ac, clocks_cross and comp_force, 2 for amp_wake, 3 for int1_step and 33 for loop_gain. The channel's own would be 110 to 152 minutes, which would take `make test` past 110 minutes, so it keeps 60.
+The channel and agreement runs are each a single process of 75 to 117 CPU minutes, so a CI run takes at least that long however many cores it has, and the whole comes to about 830 core-minutes, 104 minutes on 8 cores if every core is busy. This fits the 110 minutes only if the six long runs start first, and it is far over the 30 minute aim. CI therefore still cuts each channel run at 60 minutes (`minutes = 60`), and the channel rows stay in `signoff/pending` with the figures of the whole runs made outside CI. Because the budget was missed after the recorded attempts, each bench's `minutes` in `signoff/todzero.toml` and `signoff/int1.toml` is the longest measured time of one of its runs plus 30%, rounded up to whole minutes and at least 2, with the figure in a comment beside it: 10 minutes for an offset run (438 s in CI), 2 for each run of gain, clocks, noise, bias_start, powerdown, int_ota_ac, amp_ota_ac, clocks_cross, comp_force and amp_wake, 3 for int1_step and 33 for loop_gain. The floor of 2 minutes is there because identical short runs vary by up to a third on this shared machine. The channel's own would be 110 to 152 minutes, which would take `make test` past 110 minutes, so it keeps 60.
 
 ## Layout of the sources
 
