@@ -154,6 +154,7 @@ Simulation cost
 - Whole runs on the shielded int1_sw (commit 231925b netlists, `signoff sim` with eight runs sharing the machine): chgtol = 5e-14 stopped at ff_hot with "timestep too small" at 2.59 us in the supply ramp. chgtol = 2e-14 ran through the ramp at all three corners but stopped at ss_cold at 5.06 ms (3121 CPU s, 163027 accepted points, about 38% fewer points than the default to that time). Neither survives every corner, so neither is used.
 - A copy of the bench with the battery and the excitation at full voltage from the first time point, so that the channel starts powered down instead of from a ramp, did not find its operating point at any corner ("Transient op failed, timestep too small"), so the ramp stays.
 - Trapezoidal integration (``.option method=trap`` after the header's gear) ran whole at tt, ss_cold and ff_hot beside runs at the default settings, to be judged run against run. A restart of the machine ended all of them at about 51 CPU minutes, when the trap runs were not clearly cheaper than the default ones at the same time, and no figure of either was kept. Trap is not judged and not used.
+- Time-outs of one minute, set from the CPU time that ``scripts/bench_cost.tcl`` printed, cut every gain run in a clean-clone CI run on commit 60e420b. The printed time was that of the last analysis only, because the gain deck runs two and a ``reset`` clears ngspice's analysis figures, so a run of about 35 s was really 60 to 77 s. The script now prints each run's elapsed time as well, and the time-outs come from it, with a floor of two minutes.
 - ``.option trtol`` in a deck has no effect beside XSPICE devices, which reset any trtol above 1 to 1. Only ``set xtrtol`` gets past that, and it was not screened.
 - With 5 ns edges on the sequencer's outputs instead of 1 ns, the channel run stopped with "timestep too small" 17 to 18 ns after a rising CLK edge (260.017 us at the default chgtol, 760.018 us at 1e-13), and the 0 to 40 ns group kept its points (311 against 314 a cycle). The edges stay at 1 ns.
 
