@@ -14,13 +14,13 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit 8912f3c (`make test` in a clean clone: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes 84 to 117 CPU minutes (92 at tt on the present cells), longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit be297fa (`make test` in a clean clone, 2026-12-24: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes 84 to 117 CPU minutes (92 at tt on the present cells), longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 15.8 to 21.9 uV | 9.2 to 14.2 uV | 22.1 to 30.4 uV | drawn | offset |
-| the same at gain 24 | reported | 10.2 to 14.2 uV | 5.9 to 9.4 uV | 13.5 to 19.6 uV | drawn | offset |
-| the channel's raw offset predicted from the same runs (`offset_channel_uv`, halves of 32, worst gain) | 15 uV/V budget | 21.3 to 27.1 uV | 12.7 to 17.5 uV | 29.3 to 37.2 uV | drawn | offset |
+| offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 17.1 to 23.2 uV | 8.5 to 14.5 uV | 22.0 to 31.4 uV | drawn | offset |
+| the same at gain 24 | reported | 10.6 to 14.8 uV | 5.8 to 9.1 uV | 13.8 to 20.3 uV | drawn | offset |
+| the channel's raw offset predicted from the same runs (`offset_channel_uv`, halves of 32, worst gain) | 15 uV/V budget | 19.9 to 25.6 uV | 10.4 to 16.1 uV | 25.6 to 35.0 uV | drawn | offset |
 | channel_tt | within 12 LSB of the ideal code | 13 LSB (missed by one step), code 3590 against 3577, attempt 4 | | | drawn | channel |
 | channel_tt on the shielded int1_sw (attempt 5, after the CI run) | within 12 LSB of the ideal code | 7 LSB (met), code 3584 against 3577, exact D - Doff 461.24 (-0.18%), raw offset +20.8 uV, 24.0 uA | | | drawn | channel |
 | channel | within 20 LSB | 13 LSB, the same run | 13 LSB, code 3590 | 13 LSB, code 3590 | drawn | channel |
@@ -31,8 +31,8 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
 | channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | -0.089% (missed) | not run on the present cells | -0.115% (missed) | drawn | loop_gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
-| int_ota_pm | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn | int_ota_ac |
-| int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.6 deg | 104.4 deg | 94.4 deg | drawn cells alone | int1 `int_ota_ac` |
+| int_ota_pm | at least 55 deg | 94.2 deg | 102.7 deg | 94.0 deg | drawn | int_ota_ac |
+| int_ota_drawn (`signoff/int1.toml`) | at least 55 deg | 94.2 deg | 102.7 deg | 94.0 deg | drawn cells alone | int1 `int_ota_ac` |
 | amp_ota_pm | at least 55 deg | 80.0 deg | 80.0 deg | 81.4 deg | schematic | amp_ota_ac |
 | bias_startup | at most 100 us | 1.51 us | 1.68 us | 1.47 us | schematic | bias_start |
 | clock_non_overlap | at least 50 ns | 88.1 ns | 151.8 ns | 82.2 ns | schematic | clocks |
@@ -45,7 +45,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.3, 6.8 and 8.4 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 9.0, 8.3 and 10.3 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 4 at each corner with a 240-minute time-out on the netlists of commit 1bbe0d3 (comparators strobing from P1D), made beside and after the CI run. In every one the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the bridge conversion gives D = 465 against 461 and the code 3590 against 3577, 13 LSB or two steps high. The exact D - Doff is 0.20% to 0.25% high, which is the gain error of the drawn first integrator that the `loop_gain` bench predicts (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt misses its 12 LSB by one step while channel meets its 20 LSB at every corner. The exact raw offset at tt, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). On those cells a whole channel run at tt (attempt 5, `signoff sim`, 5497 CPU s, 364865 points) gives 7 LSB, code 3584 against 3577 with Doff = +1, and meets channel_tt. `signoff run signoff/int1.toml` gives SIGNOFF PASS on them, one offset run at tt without mismatch reads 21.1 uV (against 19.2 uV on the first cut) with a predicted channel raw offset of 23.4 uV, and `signoff sim` of the offset bench with ten seeds reads 17.1 to 23.2 uV at tt, 8.5 to 14.5 uV at ss_cold and 22.0 to 31.4 uV at ff_hot (offset_cancelled met). Every other figure in the table above, the offset rows included, comes from the first drawn cut until the next CI run. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.7, 6.9 and 8.7 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 8.5, 7.6 and 9.7 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 4 at each corner with a 240-minute time-out on the netlists of commit 1bbe0d3 (comparators strobing from P1D), made beside and after the CI run. In every one the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the bridge conversion gives D = 465 against 461 and the code 3590 against 3577, 13 LSB or two steps high. The exact D - Doff is 0.20% to 0.25% high, which is the gain error of the drawn first integrator that the `loop_gain` bench predicts (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt misses its 12 LSB by one step while channel meets its 20 LSB at every corner. The exact raw offset at tt, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). On those cells a whole channel run at tt (attempt 5, `signoff sim`, 5497 CPU s, 364865 points) gives 7 LSB, code 3584 against 3577 with Doff = +1, and meets channel_tt. The CI run on commit be297fa is on those cells: `signoff/int1.toml` gives SIGNOFF PASS, and the offset rows, int_ota_pm and int_ota_drawn in the table come from it. The rows of attempt 4 (channel, exact D - Doff, exact raw offset, channel_offset_raw and the ss_cold and ff_hot supply currents) come from the first drawn cut, and no whole channel run has been made on the shielded cells at ss_cold or ff_hot. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -231,7 +231,7 @@ The first `int1_step` figure comes from a run before the comparator's input pair
 
 ## Bench CPU time
 
-CI prints the elapsed seconds of every run and the CPU seconds, time points and iterations of its last analysis from ngspice's `rusage` (`scripts/bench_cost.tcl`). The two differ only for decks with several analyses (gain, noise, int_ota_ac, amp_ota_ac), because a `reset` clears the analysis figures. A CI run with time-outs of one minute cut every gain run, whose last analysis takes about 35 s but whose two analyses together take 60 to 77 s; the time-outs now come from the elapsed time. The figures below come from the CI run on commit 8912f3c unless a line says otherwise. In that CI run `make test` took 5005 s (83 minutes) on 8 cores, of which the three channel runs, cut at 60 minutes, took the last hour, and every other bench had finished within the first 30 minutes. CPU seconds on the shared machine vary by about 10% between identical runs.
+CI prints the elapsed seconds of every run and the CPU seconds, time points and iterations of its last analysis from ngspice's `rusage` (`scripts/bench_cost.tcl`). The two differ only for decks with several analyses (gain, noise, int_ota_ac, amp_ota_ac), because a `reset` clears the analysis figures. A CI run with time-outs of one minute cut every gain run, whose last analysis takes about 35 s but whose two analyses together take 59 to 88 s; the time-outs now come from the elapsed time. The figures below come from the CI run on commit be297fa unless a line says otherwise. In that CI run `make test` took 4840 s (81 minutes) on 8 cores, beside two whole channel runs of `signoff sim` (one core each); the three channel runs, cut at 60 minutes, took the last hour, and every other bench had finished within the first 20 minutes. The previous CI run, on commit 8912f3c, took 5005 s. CPU seconds on the shared machine vary by about 10% between identical long runs and by up to a third between short ones.
 
 | bench | tt | ss_cold | ff_hot | points a run | source |
 |---|---|---|---|---|---|
@@ -244,10 +244,11 @@ CI prints the elapsed seconds of every run and the CPU seconds, time points and 
 | the same on the present drawn cells | 730 s | | 762 s | 80340 and 79805 | `signoff sim` beside other runs |
 | channel, whole run, chgtol = 1e-13 (not adopted) | 58 min | | | 207969 | `signoff sim` of a copy with a 150-minute limit, beside four other runs, commit ffa9c14, comparators strobing from P2B |
 | channel, 800 us, chgtol = 1e-13 (not adopted) | 433 s | 428 s | 375 s | 22480, 20956 and 22109 | `signoff sim` of a cut copy beside other runs, against 680 s, 727 s and 592 s (40567, 39599 and 38370 points) for the same copy with the default chgtol at the same time |
-| offset, one seed | 353 to 377 s | 337 to 438 s | 273 to 290 s | about 50700, 43200 and 50800 | CI |
-| clocks | 24.1 s | 26.8 s | 23.2 s | 7334, 7474 and 6983 | CI |
-| gain, three gains | 94.6 s | 106.2 s | 96.7 s | about 22700, 21900 and 22900 a gain | CI |
-| int_ota_ac, amp_ota_ac, bias_start, powerdown, noise | 0.2 to 8.8 s each | | | | CI |
+| offset, one seed | 249.9 to 314.1 s | 307.9 to 395.0 s | 297.9 to 344.5 s | about 50400, 43700 and 50500 | CI on be297fa (353 to 377, 337 to 438 and 273 to 290 s on 8912f3c) |
+| clocks | 22.8 s | 26.7 s | 22.0 s | 7334, 7474 and 6983 | CI on be297fa |
+| gain, three runs, last analysis of each | 94.6 s | 106.2 s | 96.7 s | about 22700, 21900 and 22900 a gain | CI on 8912f3c |
+| gain, one run of two analyses, elapsed | 58.9 to 63.0 s | 72.8 to 76.1 s | 65.5 to 72.5 s | | CI on be297fa (81.7 to 87.7 s in a CI run on the same commit that a restart of the machine cut before its end) |
+| int_ota_ac, amp_ota_ac, bias_start, powerdown, noise, last analysis | 0.2 to 9.3 s each | 0.3 to 10.6 s | 0.3 to 7.3 s | | CI on be297fa; whole runs 0.5 to 11.9 s; int1 `int_ota_ac` 3.6, 4.2 and 3.3 s |
 | offset, one seed, present cells | 288.6 and 300.7 s | 351.8 and 360.2 s | 285.4 and 293.3 s | about 49900, 43400 and 50100 | `signoff sim --samples 2`, three corners side by side, two runs each |
 | gain, one run a gain, present cells | 29.9 to 33.0 s | 33.8 to 42.0 s | 29.8 to 33.4 s | about 22700, 21900 and 22900 | the same `signoff sim` runs; these are the second of the run's two analyses, and the whole run takes 59.7 to 76.7 s |
 | clocks, present cells | 24.2 to 33.0 s | 30.1 to 38.0 s | 22.3 to 24.8 s | 7334, 7474 and 6983 | the same |
