@@ -78,8 +78,8 @@ DR25   serious   D - Doff is even, so the calibrated code moves in steps of    T
                                                                                                                                              on the drawn int1, -0.06% on schematic cells (README).
                                                                                                                                              The whole channel gave +0.20% to +0.25% on that cut (attempt
                                                                                                                                              4, 13 LSB at every corner). The shielded int1_sw predicts
-                                                                                                                                             -0.089% at tt and -0.115% at ff_hot, and its channel run at tt
-                                                                                                                                             gives 7 LSB (attempt 5).
+                                                                                                                                             -0.089% at tt and -0.115% at ff_hot, and its channel runs
+                                                                                                                                             give 7 LSB at tt, ss_cold and ff_hot (attempt 5).
 DR26   serious   The 4 LSB agreement row is smaller than one step, so the      The model takes residues at the gain it runs at, matched to   Open: the model and the agreement bench are not built
                  model must reproduce D and Doff exactly.                      the channel's exact raw offset within about 0.05 count.       (``signoff/pending``).
 DR27   serious   Agreement within one step of Doff passes a broken bench, and  The channel prints its exact raw offset, and the offset       At tt, gain 20, the offset bench with phase sources reads 15.0

@@ -165,3 +165,4 @@ channel
 - With the comparator fix and the new clock generator (attempt 3, `signoff sim` beside CI), ff_hot gave 13 LSB and Doff = +1, but tt gave -53 LSB: the first half of the bridge conversion counted D = 216 against 230, and V2 held 2.85 V after the final strobe, far outside integrator 2's range. The shorted-input conversion of the same run was exact (Doff = +1).
 - A whole run at ss_cold on the same netlists showed the cause before it stopped with "timestep too small" at 5.21 ms (4411 CPU s, 203047 points). In the bridge conversion comparator 1 decided -1 whenever V1 was +0.233 V and +1 only from +0.311 V up, so V1 ran between +0.23 and +0.47 V instead of around zero, and integrator 2, which takes V1 as its input, ramped to 2.04 V and stayed there. The new clock generator took STB from P2B, so the comparators strobed as the P2 switches closed. Cs2 loading V1 through those switches pulled V1 from +0.233 V to -0.046 V within 4 ns, before comparator 1 had regenerated. The previous generator drove STB and P2 from the same node (E2B), STB on the lighter load, and its tt run (attempt 2) did not show the failure. STB now comes from P1D, so the comparators decide once both integrators have stopped integrating and about 80 ns before P2 closes. The clocks bench reports this as ``strobe_lead_ns`` (87.6, 151.4 and 81.9 ns at tt, ss_cold and ff_hot, 67.8 ns at ss, 3.6 V, -40 C) and ``strobe_after_open_ns``, and no longer counts STB as a phase-2 switch in the non-overlap. The ``loop_gain`` bench on the drawn cells had shown the same race at ff_hot before the fix, with V1 pulled from +133 mV to -28 mV within 12 ns of P2 closing and comparator 1 deciding -1.
 - With the P1D strobe (attempt 4, commit 1bbe0d3 netlists, default chgtol, `signoff sim` beside CI) the bridge conversion counts D = 232 and 233 against 230 and 231 at tt and at ss_cold, V2 at the end of each phase 2 stays within 0.44 V (tt) and 0.28 V (ss_cold), and the code is 3590 against 3577 at both corners (13 LSB, two steps). The exact D - Doff is 463.24 at tt and 463.00 at ss_cold against 462.09, a gain error of +0.25% and +0.20%, which is the drawn first integrator's gain error that ``loop_gain`` predicts (+0.28% and +0.25%). channel_tt therefore still misses its 12 LSB by one step.
+- Fix: the shielded int1_sw (merge commit 9cea3e9, see gain error above). With it (attempt 5, `signoff sim` with a 240-minute time-out; tt on commit 231925b netlists, ss_cold and ff_hot on be297fa, which has the same netlists) the code is 3584 against 3577 at all three corners, 7 LSB or one step, and channel_tt and channel are met. At ss_cold and ff_hot Doff is 0 + 1 and D is 230 + 233 against 230 + 231. The exact D - Doff is now 0.18% to 0.23% low, about twice what ``loop_gain`` predicts for the same cells (-0.089% at tt, -0.115% at ff_hot); that difference is not analysed yet. The rows stay open in CI because a whole run takes 92 to 96 CPU minutes (5497, 5773 and 5500 s).

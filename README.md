@@ -14,20 +14,20 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit be297fa (`make test` in a clean clone, 2026-12-24: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes 84 to 117 CPU minutes (92 at tt on the present cells), longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. Unless a row says otherwise, each figure below comes from the CI run on commit be297fa (`make test` in a clean clone, 2026-12-24: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes 84 to 117 CPU minutes (92 to 96 on the present cells), longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
 | offset_cancelled, 10 seeds a corner, worst of gains 16 and 24 | within 50 uV | 17.1 to 23.2 uV | 8.5 to 14.5 uV | 22.0 to 31.4 uV | drawn | offset |
 | the same at gain 24 | reported | 10.6 to 14.8 uV | 5.8 to 9.1 uV | 13.8 to 20.3 uV | drawn | offset |
 | the channel's raw offset predicted from the same runs (`offset_channel_uv`, halves of 32, worst gain) | 15 uV/V budget | 19.9 to 25.6 uV | 10.4 to 16.1 uV | 25.6 to 35.0 uV | drawn | offset |
-| channel_tt | within 12 LSB of the ideal code | 13 LSB (missed by one step), code 3590 against 3577, attempt 4 | | | drawn | channel |
-| channel_tt on the shielded int1_sw (attempt 5, after the CI run) | within 12 LSB of the ideal code | 7 LSB (met), code 3584 against 3577, exact D - Doff 461.24 (-0.18%), raw offset +20.8 uV, 24.0 uA | | | drawn | channel |
-| channel | within 20 LSB | 13 LSB, the same run | 13 LSB, code 3590 | 13 LSB, code 3590 | drawn | channel |
-| exact D - Doff of the bridge conversion (ideal 462.09) | 0.05% gain error budget | 463.24 (+0.25%) | 463.00 (+0.20%) | 463.26 (+0.25%) | drawn | channel |
-| exact raw offset of the shorted-input conversion (reported) | 15 uV/V budget | +21.2 uV (7.1 uV/V) | +14.3 uV (6.8 uV/V) | +28.8 uV (8.0 uV/V) | drawn | channel |
-| channel_offset_raw (stretch) | reported | 3 LSB | 3 LSB | 3 LSB | drawn | channel |
-| supply_current | at most 60 uA | 24.0 uA | 17.4 uA (not judged) | 35.0 uA (not judged) | drawn | channel |
+| channel_tt, whole run outside CI (attempt 5) | within 12 LSB of the ideal code | 7 LSB (met), code 3584 against 3577 | | | drawn | channel |
+| channel, whole runs outside CI (attempt 5) | within 20 LSB | 7 LSB (met), the same run | 7 LSB (met), code 3584 | 7 LSB (met), code 3584 | drawn | channel |
+| exact D - Doff of the bridge conversion (ideal 462.09) | 0.05% gain error budget | 461.24 (-0.18%) | 461.12 (-0.21%) | 461.04 (-0.23%) | drawn | channel |
+| exact raw offset of the shorted-input conversion (reported) | 15 uV/V budget | +20.8 uV (6.9 uV/V) | +14.0 uV (6.7 uV/V) | +28.3 uV (7.9 uV/V) | drawn | channel |
+| channel_offset_raw (stretch) | reported | | 3 LSB | 3 LSB | drawn | channel |
+| supply_current | at most 60 uA | 24.0 uA (met) | 17.4 uA (not judged) | 35.0 uA (not judged) | drawn | channel |
+| channel_tt and channel in attempt 4, first drawn cut | 12 and 20 LSB | 13 LSB, code 3590, exact D - Doff 463.24 (+0.25%) | 13 LSB, 463.00 (+0.20%) | 13 LSB, 463.26 (+0.25%) | drawn | channel |
 | gain_error at gains 16, 20 and 24 | within 0.5% | -0.0003% worst | 0.0063% worst (gain 16) | -0.0035% worst | schematic | gain |
 | channel gain error before calibration, predicted from the integrator steps (gain 20, halves of 32) | 0.05% budget | -0.089% (missed) | not run on the present cells | -0.115% (missed) | drawn | loop_gain |
 | int_ota_gain | at least 66 dB | 81.9 dB (not judged) | 82.5 dB | 80.3 dB (not judged) | drawn | int_ota_ac |
@@ -45,7 +45,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | zero_code_calibrated, inl, model_agreement | 2, 2 and 4 LSB | model not built | | | | |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.7, 6.9 and 8.7 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 8.5, 7.6 and 9.7 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 4 at each corner with a 240-minute time-out on the netlists of commit 1bbe0d3 (comparators strobing from P1D), made beside and after the CI run. In every one the shorted-input conversion gives Doff = +1, exactly the ideal modulator's value, and the bridge conversion gives D = 465 against 461 and the code 3590 against 3577, 13 LSB or two steps high. The exact D - Doff is 0.20% to 0.25% high, which is the gain error of the drawn first integrator that the `loop_gain` bench predicts (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt misses its 12 LSB by one step while channel meets its 20 LSB at every corner. The exact raw offset at tt, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). On those cells a whole channel run at tt (attempt 5, `signoff sim`, 5497 CPU s, 364865 points) gives 7 LSB, code 3584 against 3577 with Doff = +1, and meets channel_tt. The CI run on commit be297fa is on those cells: `signoff/int1.toml` gives SIGNOFF PASS, and the offset rows, int_ota_pm and int_ota_drawn in the table come from it. The rows of attempt 4 (channel, exact D - Doff, exact raw offset, channel_offset_raw and the ss_cold and ff_hot supply currents) come from the first drawn cut, and no whole channel run has been made on the shielded cells at ss_cold or ff_hot. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.7, 6.9 and 8.7 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 8.5, 7.6 and 9.7 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 5 with a 240-minute time-out on the present netlists: tt on the netlists of commit 231925b, which are the same as those of be297fa (5497 CPU s), and ss_cold and ff_hot on be297fa beside its CI run (5773 and 5500 CPU s, `build/signoff/ch6_*`). At every corner the code is 3584 against the ideal 3577, 7 LSB or one step high, so channel_tt and channel are met. At ss_cold and ff_hot the shorted-input conversion gives Doff = 0 + 1 exactly as the ideal modulator does, and the bridge conversion D = 230 + 233 against 230 + 231. The exact D - Doff is 0.18% to 0.23% low, about twice the -0.089% (tt) and -0.115% (ff_hot) that `loop_gain` predicts for the same cells; the difference is not analysed yet. The exact raw offsets, +20.8, +14.0 and +28.3 uV (6.9, 6.7 and 7.9 uV/V), lie inside the ranges that the offset bench predicts over its ten seeds at each corner. In attempt 4, on the netlists of commit 1bbe0d3 (first drawn cut, comparators strobing from P1D), every corner gave Doff = +1 and D = 465 against 461, the code 3590 against 3577, 13 LSB or two steps high: the exact D - Doff was 0.20% to 0.25% high, the gain error of that cut that `loop_gain` predicted (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt missed its 12 LSB by one step. The exact raw offset at tt in attempt 4, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). Attempt 5 and the CI run on commit be297fa are on those cells, and `signoff/int1.toml` gives SIGNOFF PASS on them. The `channel_offset_raw` figure of the tt run of attempt 5 was not recorded, so that cell is empty. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
 
 ## Design
 
@@ -137,6 +137,8 @@ The present drawn cells give the figures below (`signoff sim` runs of `loop_gain
 | from integrator 2 alone | -0.0004% | -0.0008% |
 | from the first amplifier output alone | -0.038% | -0.054% |
 
+The whole channel runs of attempt 5 on these cells give an exact D - Doff 0.18%, 0.21% and 0.23% low at tt, ss_cold and ff_hot, about twice the prediction; the difference is not analysed yet.
+
 Every wiring coupling between the bottom-plate and top-plate sides of integrator 1 adds to its capacitor, so these couplings must stand in the ratio 53 to 4 to 53 for Cs1, Cref1 and Ci1. Cref1 carries 2.53 fF, so Cs1 and Ci1 must carry 33.5 fF each. For Ci1 the coupling counts between the nodes that the choppers join to SUM and to V1, including TOP, which is joined to SUM in phase 2. Cs1 carries 33.4 to 33.5 fF. Ci1 carries 38.3 to 38.7 fF in both chopper states, of which 37.4 fF lies inside int1_cap (32.0 fF from SUM to V1 and 5.4 fF from TOP to V1), so integrator 1 is 0.25% to 0.29% short in both halves. Each femtofarad of excess on Ci1 costs about 0.05% of scale. The integrator OTA's finite gain, integrator 2 and the reference at the bridge top and bottom (ideal sources in every bench) give no part above 0.01%. The first amplifier output after the reversal is low because C3 still holds the old polarity (see Open items).
 
 The first drawn cut gave the figures below.
@@ -170,7 +172,7 @@ The first amplifier output after the reversal needs REV at the amplifier one cyc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes 84 to 117 CPU minutes against the 60 that CI gives it and the 25 of its budget. The cost budget was missed after the recorded attempts of `doc/failures.rst` (Simulation cost): fewer events a clock edge, fewer devices, pivtol at ss_cold, chgtol at four settings, trtol and reltol, a ramp-free start. Each bench therefore has `minutes` from its measured CPU time plus 30% (see Bench CPU time), except the channel, which keeps 60 because its own 110 to 150 would take `make test` past 110 minutes. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes 84 to 117 CPU minutes against the 60 that CI gives it and the 25 of its budget; whole runs outside CI on the present cells meet channel_tt, channel and supply_current at every corner (attempt 5). The cost budget was missed after the recorded attempts of `doc/failures.rst` (Simulation cost): fewer events a clock edge, fewer devices, pivtol at ss_cold, chgtol at four settings, trtol and reltol, a ramp-free start. Each bench therefore has `minutes` from its measured CPU time plus 30% (see Bench CPU time), except the channel, which keeps 60 because its own 110 to 150 would take `make test` past 110 minutes. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
 
 The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 0.25% to 0.29% short of Vexc x 4/53 in both REVI states (0.01% on the schematic cells), because of the same coupling on Ci1. The first drawn cut was 1.8% short while REVI was low. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
@@ -235,7 +237,7 @@ CI prints the elapsed seconds of every run and the CPU seconds, time points and 
 
 | bench | tt | ss_cold | ff_hot | points a run | source |
 |---|---|---|---|---|---|
-| channel, whole run (137 cycles), attempt 5 on the shielded int1_sw | 92 min (5497 s) | | | 364865 | `signoff sim`, commit 231925b netlists |
+| channel, whole run (137 cycles), attempt 5 on the shielded int1_sw | 92 min (5497 s) | 96 min (5773 s) | 92 min (5500 s) | 364865, 355548 and 347820 | `signoff sim`; tt on commit 231925b netlists, ss_cold and ff_hot on be297fa beside its CI run |
 | channel, whole run, chgtol = 2e-14 (not adopted) | | stopped at 5.06 ms after 52 min (3121 s) | | 163027 to the stop | `signoff sim` beside seven other runs, commit 231925b netlists; chgtol = 5e-14 stopped at ff_hot at 2.59 us |
 | channel, whole run (137 cycles) | 117 min (7036 s) | 115 min (6883 s) | 84 min (5015 s) | 364300, 357010 and 348414 | `signoff sim` of attempt 4, commit 1bbe0d3 netlists; tt and ss_cold beside the CI run at nice 19, ff_hot beside it for its first hour |
 | channel, whole run (137 cycles), attempt 3 | 124 min | not run whole | 118 min | 374502 and 351420 | `signoff sim` beside CI, sharing the machine, commit 3dabac3 |
