@@ -79,3 +79,65 @@ foreach arguments {{-channel-half 7} {-channel-half 0} {-channel-half x} {-integ
 }
 lassign [run offset_figure.tcl -first 1e-3 -last 1e-3 -gain 20 -integrations 14 -channel-half 32] status figures
 check offset_channel_rejects_pair {$status != 0 && ![dict exists $figures offset_uv]}
+
+# Check both input modes at three gains, with short sequences of 2 integrations a half
+# modes.log holds residues set by hand: at gain 20 the bridge second half has a
+# slope of 100 uV against 150 uV on the shorted input, so the bridge reads
+# 0.5 x 50 uV x 3906 / Vr = 0.4313 counts low, and the gain 20 bridge figure
+# of 3.75 uV stays out of offset_uv.
+set modes {-gains 16,24 -integrations 12 -zero-gains 16,20,24 -zero-integrations 4 -extra-gains 20 -extra-integrations 4}
+set residue_file [file join $root build offset_figure_test.residues]
+file mkdir [file dirname $residue_file]
+file delete $residue_file
+lassign [run offset_figure.tcl -log [file join $cases modes.log] {*}$modes -count-half 64 -residues $residue_file] status figures
+check offset_modes_known {$status == 0 && abs([dict get $figures offset_uv] - 0.8333) < 0.001
+    && abs([dict get $figures offset_g20_uv] - 3.75) < 0.001
+    && abs([dict get $figures offset_zero_g16_uv] - 3.75) < 0.001
+    && abs([dict get $figures offset_zero_uv] - 5) < 0.001
+    && abs([dict get $figures residue_difference_g16_counts] - 0.0712) < 0.001
+    && abs([dict get $figures residue_difference_g20_counts] + 0.4313) < 0.001
+    && abs([dict get $figures residue_difference_g24_counts] - 0.2168) < 0.001
+    && abs([dict get $figures residue_difference_counts] + 0.4313) < 0.001}
+
+# Check the residue file against the residues set by hand
+proc residue_file {path} {
+    set values [dict create]
+    if {[catch {open $path} channel]} { return $values }
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+) (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    close $channel
+    return $values
+}
+set written [residue_file $residue_file]
+check offset_residues_known {[dict size $written] == 37
+    && abs([dict get $written bridge_g16_first_reset_v] - 1e-4) < 1e-9
+    && abs([dict get $written bridge_g16_second_slope_v] - 1e-5) < 1e-9
+    && abs([dict get $written bridge_g24_first_reference_v] - 2e-3) < 1e-9
+    && abs([dict get $written zero_g16_first_reference_v] - 1e-3) < 1e-9
+    && abs([dict get $written zero_g20_second_slope_v] - 1.5e-4) < 1e-9
+    && abs([dict get $written zero_g16_second_slope_v] + 1e-5) < 1e-9
+    && [dict get $written vexc_v] == 3.0}
+
+# Check that swapped input modes at gain 20 swap the sign of the difference
+file delete $residue_file
+lassign [run offset_figure.tcl -log [file join $cases modes_swapped.log] {*}$modes -count-half 64 -residues $residue_file] status figures
+set written [residue_file $residue_file]
+check offset_modes_swapped {$status == 0 && abs([dict get $figures residue_difference_g20_counts] - 0.4313) < 0.001
+    && abs([dict get $figures residue_difference_counts] - 0.4313) < 0.001
+    && abs([dict get $figures offset_g20_uv] - 5) < 0.001
+    && abs([dict get $written bridge_g20_second_slope_v] - 1.5e-4) < 1e-9
+    && abs([dict get $written zero_g20_second_slope_v] - 1e-4) < 1e-9}
+
+# Check that a missing reading or a missing mode fails and writes no residues
+foreach {name arguments} [list \
+        missing [list -log [file join $cases modes_missing.log] {*}$modes -residues $residue_file] \
+        no_zero_gain [list -log [file join $cases modes.log] -gains 16,24 -integrations 12 -count-half 64] \
+        gain_twice [list -log [file join $cases modes.log] -gains 16,20 -extra-gains 20 -integrations 12] \
+        odd_short [list -log [file join $cases modes.log] {*}[lrange $modes 0 3] -zero-integrations 3 -residues $residue_file] \
+        no_excitation [list -log [file join $cases no_excitation.log] -gains 16,24 -integrations 12 -residues $residue_file]] {
+    file delete $residue_file
+    lassign [run offset_figure.tcl {*}$arguments] status figures
+    check offset_modes_rejects_$name {$status != 0 && [dict size $figures] == 0 && ![file exists $residue_file]}
+}
+file delete $residue_file
