@@ -33,6 +33,7 @@ source [file join $root tests cases offset_figure.tcl]
 source [file join $root tests cases channel_error.tcl]
 source [file join $root tests cases bench_cost.tcl]
 source [file join $root tests cases loop_gain.tcl]
+source [file join $root tests cases model_run.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
