@@ -34,6 +34,7 @@ source [file join $root tests cases channel_error.tcl]
 source [file join $root tests cases bench_cost.tcl]
 source [file join $root tests cases loop_gain.tcl]
 source [file join $root tests cases model_run.tcl]
+source [file join $root tests cases model_inl.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
