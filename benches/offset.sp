@@ -15,8 +15,11 @@
 * bridge in halves of 8 (reset, 6 integrations, tail) follow, at gain 16 in
 * cycles 8 to 23 and at gain 24 in cycles 24 to 39. Four short conversions in
 * halves of 3 (reset, 2 integrations) then give the residues of the other
-* sequences: shorted input at gain 24 in cycles 40 to 45 and at gain 20 in 46
-* to 51, bridge at gain 20 in 52 to 57 and shorted input at gain 16 in 58 to 63.
+* sequences: shorted input at gain 24 in cycles 40 to 45, bridge at gain 20 in
+* 46 to 51, and shorted input at gain 20 in 52 to 57 and at gain 16 in 58 to 63.
+* The shorted-input sequences at gains 24 and 20 start from a bridge sequence
+* at their own gain, as the product's does, and the one at gain 16 follows a
+* gain change made with ZERO held.
 * A short half has no tail, so its controls change 13 ns after the rising edge
 * of its reset cycle, while phase 2 still holds the Cs bottom plates shorted.
 .param period = 50u
@@ -108,11 +111,11 @@ vpd spd 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0)
 vpdb spdb 0 pwl(0 0 35u 0 {35u + edge} {vdd})
 vsettle ssettle 0 pwl(0 0 35u 0 {35u + edge} {vdd} {fall + 7 * period + shift} {vdd} {fall + 7 * period + shift + edge} 0)
 vsettleb ssettleb 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0 {fall + 7 * period + shift} 0 {fall + 7 * period + shift + edge} {vdd})
-* ZERO is high in cycles 40 to 51 and 58 to 63. G20 and G24 rise at the
+* ZERO is high in cycles 40 to 45 and 52 to 63. G20 and G24 rise at the
 * falling edge of cycle 23, and G24 falls at cycle 46 and G20 at cycle 58.
 .param zeroon = {start + 40 * period + shift}
-.param zerooff = {start + 52 * period + shift}
-.param zeroagain = {start + 58 * period + shift}
+.param zerooff = {start + 46 * period + shift}
+.param zeroagain = {start + 52 * period + shift}
 .param gainup = {fall + 23 * period + shift}
 .param g24off = {start + 46 * period + shift}
 .param g20off = {start + 58 * period + shift}
@@ -184,18 +187,18 @@ meas tran v1_first_zero_g24 find v1 at=2209u
 meas tran v1_last_zero_g24_reset find v1 at=2259u
 meas tran v1_last_zero_g24_odd find v1 at=2309u
 meas tran v1_last_zero_g24 find v1 at=2359u
-meas tran v1_first_zero_g20_reset find v1 at=2409u
-meas tran v1_first_zero_g20_odd find v1 at=2459u
-meas tran v1_first_zero_g20 find v1 at=2509u
-meas tran v1_last_zero_g20_reset find v1 at=2559u
-meas tran v1_last_zero_g20_odd find v1 at=2609u
-meas tran v1_last_zero_g20 find v1 at=2659u
-meas tran v1_first_bridge_g20_reset find v1 at=2709u
-meas tran v1_first_bridge_g20_odd find v1 at=2759u
-meas tran v1_first_bridge_g20 find v1 at=2809u
-meas tran v1_last_bridge_g20_reset find v1 at=2859u
-meas tran v1_last_bridge_g20_odd find v1 at=2909u
-meas tran v1_last_bridge_g20 find v1 at=2959u
+meas tran v1_first_bridge_g20_reset find v1 at=2409u
+meas tran v1_first_bridge_g20_odd find v1 at=2459u
+meas tran v1_first_bridge_g20 find v1 at=2509u
+meas tran v1_last_bridge_g20_reset find v1 at=2559u
+meas tran v1_last_bridge_g20_odd find v1 at=2609u
+meas tran v1_last_bridge_g20 find v1 at=2659u
+meas tran v1_first_zero_g20_reset find v1 at=2709u
+meas tran v1_first_zero_g20_odd find v1 at=2759u
+meas tran v1_first_zero_g20 find v1 at=2809u
+meas tran v1_last_zero_g20_reset find v1 at=2859u
+meas tran v1_last_zero_g20_odd find v1 at=2909u
+meas tran v1_last_zero_g20 find v1 at=2959u
 meas tran v1_first_zero_g16_reset find v1 at=3009u
 meas tran v1_first_zero_g16_odd find v1 at=3059u
 meas tran v1_first_zero_g16 find v1 at=3109u
@@ -203,8 +206,8 @@ meas tran v1_last_zero_g16_reset find v1 at=3159u
 meas tran v1_last_zero_g16_odd find v1 at=3209u
 meas tran v1_last_zero_g16 find v1 at=3259u
 print v1_first_zero_g24_reset v1_first_zero_g24_odd v1_first_zero_g24 v1_last_zero_g24_reset v1_last_zero_g24_odd v1_last_zero_g24
-print v1_first_zero_g20_reset v1_first_zero_g20_odd v1_first_zero_g20 v1_last_zero_g20_reset v1_last_zero_g20_odd v1_last_zero_g20
 print v1_first_bridge_g20_reset v1_first_bridge_g20_odd v1_first_bridge_g20 v1_last_bridge_g20_reset v1_last_bridge_g20_odd v1_last_bridge_g20
+print v1_first_zero_g20_reset v1_first_zero_g20_odd v1_first_zero_g20 v1_last_zero_g20_reset v1_last_zero_g20_odd v1_last_zero_g20
 print v1_first_zero_g16_reset v1_first_zero_g16_odd v1_first_zero_g16 v1_last_zero_g16_reset v1_last_zero_g16_odd v1_last_zero_g16
 .endc
 .end
