@@ -10,12 +10,12 @@
 .option trtol=1 pivtol=1e-20
 
 * cycle timing
-* The phases are those of the offset bench. PD falls at 35 us and cycles 0 to 2
-* settle. Cycle 3 ends a shorted-input conversion with REV = 1, as the channel
-* enters its bridge conversion, so ZERO and REVA fall at its falling edge. One
-* conversion at gain 20 in halves of 7 follows in cycles 4 to 17: reset, 5
-* integrations and a tail in each half, with the final strobe of comparator 2
-* in phase 2 of cycle 17.
+* The phases are those of the offset bench. PD falls at 35 us and cycles 0 and
+* 1 settle. Cycle 2 ends a shorted-input conversion with REV = 1, as the
+* channel enters its bridge conversion, so ZERO and REVA fall at its falling
+* edge. Two halves at gain 20 follow, each a reset and 4 integrations, in
+* cycles 3 to 7 and 8 to 12. REVA rises at the falling edge of cycle 7, since
+* the tail cycle adds nothing that the fit needs.
 .param period = 50u
 .param half = 25u
 .param start = 60u
@@ -26,8 +26,8 @@
 .param close = 277n
 .param revdelay = 193n
 .param fall = {start + half}
-.param first = {start + 4 * period}
-.param second = {start + 11 * period}
+.param first = {start + 3 * period}
+.param second = {start + 8 * period}
 
 * supplies and bridge
 vsup vdda 0 pwl(0 0 10u {vdd})
@@ -57,7 +57,7 @@ rp2d sp2d p2d 1k
 rp2db sp2db p2db 1k
 
 * integrator 2 phases, idle in the second reset cycle
-* A series source cancels each pulse of cycle 11 on exactly the same ramps.
+* A series source cancels each pulse of cycle 8 on exactly the same ramps.
 vi2p1c si2p1c 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open - edge} {period})
 vi2p1 si2p1 si2p1c pwl(0 0 {second + close} 0 {second + close + edge} {-vdd} {second + half + open} {-vdd} {second + half + open + edge} 0)
 vi2p1bc si2p1bc 0 pulse({vdd} 0 {start + close} {edge} {edge} {half - close + open - edge} {period})
@@ -71,7 +71,7 @@ ri2p1b si2p1b i2p1b 1k
 ri2p1d si2p1d i2p1d 1k
 ri2p1db si2p1db i2p1db 1k
 
-* resets, RST1 in cycles 4 and 11, RST2 in cycle 4
+* resets, RST1 in cycles 3 and 8, RST2 in cycle 3
 vr1 sr1 0 pwl(0 0 {first + close} 0 {first + close + edge} {vdd} {first + half + open} {vdd} {first + half + open + edge} 0
 + {second + close} 0 {second + close + edge} {vdd} {second + half + open} {vdd} {second + half + open + edge} 0)
 vr1b sr1b 0 pwl(0 {vdd} {first + close} {vdd} {first + close + edge} 0 {first + half + open} 0 {first + half + open + edge} {vdd}
@@ -100,10 +100,10 @@ cwforce1 force1 0 10f
 cwforce2 force2 0 10f
 
 * reversal: high through the shorted-input cycle, low in the first half, high in the second
-vreva sreva 0 pwl(0 {vdd} {fall + 3 * period + shift} {vdd} {fall + 3 * period + shift + edge} 0
-+ {fall + 10 * period + shift} 0 {fall + 10 * period + shift + edge} {vdd})
-vrevab srevab 0 pwl(0 0 {fall + 3 * period + shift} 0 {fall + 3 * period + shift + edge} {vdd}
-+ {fall + 10 * period + shift} {vdd} {fall + 10 * period + shift + edge} 0)
+vreva sreva 0 pwl(0 {vdd} {fall + 2 * period + shift} {vdd} {fall + 2 * period + shift + edge} 0
++ {fall + 7 * period + shift} 0 {fall + 7 * period + shift + edge} {vdd})
+vrevab srevab 0 pwl(0 0 {fall + 2 * period + shift} 0 {fall + 2 * period + shift + edge} {vdd}
++ {fall + 7 * period + shift} {vdd} {fall + 7 * period + shift + edge} 0)
 vrevi srevi 0 pwl(0 {vdd} {first + revdelay} {vdd} {first + revdelay + edge} 0
 + {second + revdelay} 0 {second + revdelay + edge} {vdd})
 vrevib srevib 0 pwl(0 0 {first + revdelay} 0 {first + revdelay + edge} {vdd}
@@ -113,13 +113,13 @@ rrevab srevab revab 1k
 rrevi srevi revi 1k
 rrevib srevib revib 1k
 
-* power-down, settling, shorted input through cycle 3 and gain 20
+* power-down, settling, shorted input through cycle 2 and gain 20
 vpd spd 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0)
 vpdb spdb 0 pwl(0 0 35u 0 {35u + edge} {vdd})
-vsettle ssettle 0 pwl(0 0 35u 0 {35u + edge} {vdd} {fall + 2 * period + shift} {vdd} {fall + 2 * period + shift + edge} 0)
-vsettleb ssettleb 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0 {fall + 2 * period + shift} 0 {fall + 2 * period + shift + edge} {vdd})
-vzero szero 0 pwl(0 0 10u {vdd} {fall + 3 * period + shift} {vdd} {fall + 3 * period + shift + edge} 0)
-vzerob szerob 0 pwl(0 0 {fall + 3 * period + shift} 0 {fall + 3 * period + shift + edge} {vdd})
+vsettle ssettle 0 pwl(0 0 35u 0 {35u + edge} {vdd} {fall + period + shift} {vdd} {fall + period + shift + edge} 0)
+vsettleb ssettleb 0 pwl(0 {vdd} 35u {vdd} {35u + edge} 0 {fall + period + shift} 0 {fall + period + shift + edge} {vdd})
+vzero szero 0 pwl(0 0 10u {vdd} {fall + 2 * period + shift} {vdd} {fall + 2 * period + shift + edge} 0)
+vzerob szerob 0 pwl(0 0 {fall + 2 * period + shift} 0 {fall + 2 * period + shift + edge} {vdd})
 vg20 sg20 0 {vdd}
 vg20b sg20b 0 0
 vg24 sg24 0 0
@@ -157,9 +157,9 @@ save v(v1p) v(v1n) v(v2p) v(v2n) v(aop) v(aon) v(inp) v(inn) v(top) v(d1) v(d2)
 foreach input 1.875e-3 -1.875e-3
   alterparam ratio = $input
   reset
-  tran 100n 0.96m 0 1u
+  tran 100n 0.71m 0 1u
   let tend = time[length(time) - 1]
-  if tend lt 0.9595e-3
+  if tend lt 0.7095e-3
     echo "transient stopped at $&tend s"
     quit 1
   end
@@ -171,8 +171,8 @@ foreach input 1.875e-3 -1.875e-3
   let exc = v(top)
   let logic1 = v(d1)
   let logic2 = v(d2)
-  let k = 4
-  while k le 18
+  let k = 3
+  while k le 13
     let iend = floor((60e-6 + k * 50e-6 - 0.3e-6) / 100e-9 + 0.5)
     let imid = floor((60e-6 + k * 50e-6 + 12.5e-6) / 100e-9 + 0.5)
     let isample = floor((60e-6 + k * 50e-6 + 24.5e-6) / 100e-9 + 0.5)

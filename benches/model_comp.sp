@@ -44,7 +44,7 @@ while k lt 80
   let a = up[iread]
   let b = down[iread]
   let vin = 2 * 4e-3 / 160e-6 * (k * 2e-6 + 1e-6) - 4e-3
-  echo "comparator strobe $&k input $&vin up $&a down $&b"
+  echo "comparator $&k input $&vin up $&a down $&b"
   let k = k + 1
 end
 rusage all

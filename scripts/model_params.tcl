@@ -110,19 +110,22 @@ proc amplifier_figures {path} {
 }
 
 # Integrator steps of each half over both bridge signs
-# V1(k+1) - V1(k) = a x Vamp - beta x D1 x Vr + c, and V2 likewise on V1.
-# The tail step of the first half is left out of integrator 1's fit because
+# V1(k+1) - V1(k) = a x Vamp - beta x D1 x Vr + c - leak x V1(k), and V2
+# likewise on V1. The leak comes from the OTA's gain and is taken out of each
+# step before the fit, because the decisions follow the sign of V1 and a free
+# leak term would trade against beta.
+# The last step of the first half is left out of integrator 1's fit because
 # its phase 2 holds the amplifier's reversal, which the Cs1 bottom plates
 # couple into the held V1.
-proc chain_figures {path} {
+proc chain_figures {path leak} {
     set table [by_cycle [read_lines $path chain {cycle v1 v2 amp exc d1 d2 bridge}]]
     set inputs [lsort -real [dict keys $table]]
     if {[llength $inputs] != 2 || [lindex $inputs 0] != -[lindex $inputs 1]} { fail "$path: need the bridge at both signs, found '$inputs'" }
     lassign $inputs minus plus
-    set excitation [reading $table $plus 12 exc]
+    set excitation [reading $table $plus 10 exc]
     set reference [reference_v $excitation 20]
     set figures [dict create vexc_chain_v $excitation]
-    foreach half {first second} int1_cycles {{5 9} {12 17}} int2_cycles {{5 10} {12 17}} {
+    foreach half {first second} int1_cycles {{4 6} {9 12}} int2_cycles {{4 7} {9 12}} {
         foreach stage {1 2} cycles [list $int1_cycles $int2_cycles] {
             set rows {}
             set values {}
@@ -132,10 +135,10 @@ proc chain_figures {path} {
                     set next [expr {$k + 1}]
                     if {$stage == 1} {
                         lappend rows [list [expr {[reading $table $input $k amp] / $reference}] [expr {-[reading $table $input $k d1]}] 1.0]
-                        lappend values [expr {([reading $table $input $next v1] - [reading $table $input $k v1]) / $reference}]
+                        lappend values [expr {([reading $table $input $next v1] - (1 - $leak) * [reading $table $input $k v1]) / $reference}]
                     } else {
                         lappend rows [list [expr {[reading $table $input $k v1] / $reference}] [expr {-[reading $table $input $k d2]}] 1.0]
-                        lappend values [expr {([reading $table $input $next v2] - [reading $table $input $k v2]) / $reference}]
+                        lappend values [expr {([reading $table $input $next v2] - (1 - $leak) * [reading $table $input $k v2]) / $reference}]
                     }
                 }
             }
@@ -151,7 +154,7 @@ proc chain_figures {path} {
 
     # Compare the first amplifier output of each half with the next one
     # The first half follows a shorted input, the second the reversal.
-    foreach name {first_zero first_reversal} cycle {5 12} {
+    foreach name {first_zero first_reversal} cycle {4 9} {
         set next [expr {$cycle + 1}]
         set now [expr {[reading $table $plus $cycle amp] - [reading $table $minus $cycle amp]}]
         set later [expr {[reading $table $plus $next amp] - [reading $table $minus $next amp]}]
@@ -240,18 +243,18 @@ if {$logs eq ""} {
     }
 }
 
-# Form the parameters
-set figures [dict merge \
-    [amplifier_figures [file join $logs model_amp.log]] \
-    [chain_figures [file join $logs model_chain.log]] \
-    [comparator_figures [file join $logs model_comp.log]] \
-    [ota_figures [file join $logs int_ota_ac.log]]]
-
-# Leak of each integrator from the OTA's open-loop gain
+# Take the leak of each integrator from the OTA's open-loop gain
 # At each transfer Cs and Cref discharge to the virtual-ground error V/A, so
 # (Cs + Cref)/Ci of V is lost per cycle, with Cs = Ci = 53 units and Cref = 4.
+set figures [ota_figures [file join $logs int_ota_ac.log]]
 set gain [expr {10 ** ([dict get $figures ota_gain_db] / 20.0)}]
 set leak [expr {57.0 / 53.0 / $gain}]
+
+# Form the other parameters
+set figures [dict merge $figures \
+    [amplifier_figures [file join $logs model_amp.log]] \
+    [chain_figures [file join $logs model_chain.log] $leak] \
+    [comparator_figures [file join $logs model_comp.log]]]
 
 # The chopper reverses each memory step, so take the reversal, where the
 # output steps by twice its value, for the fraction that C3 holds back.
