@@ -4,12 +4,12 @@ vsup vdda 0 {vdd}
 vss vss 0 0
 
 * input ramps of each direction about VDDA/2
-* Each differential input moves by 0.1 mV a strobe, from -4 mV up and from +4 mV down.
-.param span = 4m
-vup inpa 0 pwl(0 {vdd/2 - span/2} 160u {vdd/2 + span/2})
-vun inna 0 pwl(0 {vdd/2 + span/2} 160u {vdd/2 - span/2})
-vdp inpb 0 pwl(0 {vdd/2 + span/2} 160u {vdd/2 - span/2})
-vdn innb 0 pwl(0 {vdd/2 - span/2} 160u {vdd/2 + span/2})
+* Each differential input moves by 0.1 mV a strobe, from -2 mV up and from +2 mV down.
+.param span = 2m
+vup inpa 0 pwl(0 {vdd/2 - span/2} 80u {vdd/2 + span/2})
+vun inna 0 pwl(0 {vdd/2 + span/2} 80u {vdd/2 - span/2})
+vdp inpb 0 pwl(0 {vdd/2 + span/2} 80u {vdd/2 - span/2})
+vdn innb 0 pwl(0 {vdd/2 - span/2} 80u {vdd/2 + span/2})
 rup inpa ina 1k
 run inna inb 1k
 rdp inpb inc 1k
@@ -32,18 +32,18 @@ cdbdown dbdown 0 10f
 .control
 set num_threads=1
 save v(dup) v(ddown)
-tran 10n 161u 0 100n
+tran 10n 81u 0 100n
 
 * read each decision late in its strobe, with the input at the strobe edge
 linearize v(dup) v(ddown)
 let up = v(dup)
 let down = v(ddown)
 let k = 0
-while k lt 80
+while k lt 40
   let iread = floor((k * 2e-6 + 1.9e-6) / 10e-9 + 0.5)
   let a = up[iread]
   let b = down[iread]
-  let vin = 2 * 4e-3 / 160e-6 * (k * 2e-6 + 1e-6) - 4e-3
+  let vin = 2 * 2e-3 / 80e-6 * (k * 2e-6 + 1e-6) - 2e-3
   echo "comparator $&k input $&vin up $&a down $&b"
   let k = k + 1
 end
