@@ -14,6 +14,12 @@ rup inpa ina 1k
 run inna inb 1k
 rdp inpb inc 1k
 rdn innb ind 1k
+* The inputs carry 100 fF, as V1 and V2 carry far more, because 1 kOhm into
+* gate capacitance alone stopped the run at tt with "timestep too small".
+cina ina 0 100f
+cinb inb 0 100f
+cinc inc 0 100f
+cind ind 0 100f
 
 * strobe every 2 us, high for 1 us
 vstb stbs 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
