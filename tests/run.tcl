@@ -35,6 +35,7 @@ source [file join $root tests cases bench_cost.tcl]
 source [file join $root tests cases loop_gain.tcl]
 source [file join $root tests cases model_run.tcl]
 source [file join $root tests cases model_inl.tcl]
+source [file join $root tests cases model_params.tcl]
 source [file join $root tests cases zero_code.tcl]
 
 puts "$passed passed, $failed failed"
