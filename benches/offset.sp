@@ -137,9 +137,9 @@ rg24 sg24 g24 1k
 rg24b sg24b g24b 1k
 
 * bias, amplifier, integrator 1 with its comparator and reference
-* Integrator 2 and comparator 2 are left out because with them the figure moved by 0.05 uV, and
-* the clock block because a gain 20 run with it and them read 1.2 uV lower at
-* 7.8 times the cost.
+* Integrator 2 and comparator 2 are left out because with them the figure
+* moved by 0.05 uV, and the clock block because a gain 20 run with it and them
+* read 1.2 uV lower at 7.8 times the cost.
 xbias vdda 0 pd pdb vcm ibamp ibint1 ibint2 ibspare bias_gen
 xamp vdda 0 ibamp vcm inp inn aop aon p1 p1b p2 p2b p1d p1db p2d p2db
 + reva revab zero zerob g20 g20b g24 g24b settle settleb amp
