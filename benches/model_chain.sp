@@ -20,11 +20,11 @@
 .param half = 25u
 .param start = 60u
 .param edge = 20n
-.param shift = 10n
-.param open = 130n
-.param late = 62n
-.param close = 277n
-.param revdelay = 193n
+.param shift = 13n
+.param open = 17n
+.param late = 61n
+.param close = 172n
+.param revdelay = 81n
 .param fall = {start + half}
 .param first = {start + 3 * period}
 .param second = {start + 8 * period}
@@ -35,6 +35,7 @@ vexc top 0 pwl(0 0 10u {vdd})
 xbridge top 0 inp inn bridge ratio={ratio}
 
 * phases with the clock generator's timing at tt
+* The comparators strobe from P1D opening to P1D closing, as in the channel.
 vp1 sp1 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open - edge} {period})
 vp1b sp1b 0 pulse({vdd} 0 {start + close} {edge} {edge} {half - close + open - edge} {period})
 vp1d sp1d 0 pulse(0 {vdd} {start + close} {edge} {edge} {half - close + open + late - edge} {period})
@@ -84,8 +85,8 @@ rr2 sr2 r2 1k
 rr2b sr2b r2b 1k
 
 * comparator strobe, FORCE1 after each reset, FORCE2 after the first
-vstbc sstbc 0 pulse(0 {vdd} {fall + close} {edge} {edge} {half - close + open - edge} {period})
-vstb sstb sstbc pwl(0 0 10u {vdd} {start + open} {vdd} {start + open + edge} 0)
+vstbc sstbc 0 pulse(0 {vdd} {fall + open + late} {edge} {edge} {half - open - late + close - edge} {period})
+vstb sstb sstbc pwl(0 0 10u {vdd} {start + close} {vdd} {start + close + edge} 0)
 vforce1 sforce1 0 pwl(0 0 {first + half + shift} 0 {first + half + shift + edge} {vdd}
 + {first + period + half + shift} {vdd} {first + period + half + shift + edge} 0
 + {second + half + shift} 0 {second + half + shift + edge} {vdd}
