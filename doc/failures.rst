@@ -140,6 +140,16 @@ Channel offset
 - A copy of the channel deck at halves of 8 with the sequencer replaced by sources stopped with "timestep too small" (node inp) at 1.06 ms, and with a 200 ns maximum step at 1.21 ms, after every V1 reading the prediction needs. Its parts give 20.20 uV for halves of 32, 0.9 uV from the channel, so the clock block accounts for about 0.85 uV of the difference.
 - The reference step of the drawn first integrator is 1.80% short of Vexc x 4/53 while REVI is low and 0.25% short while it is high (0.01% on the schematic cells). The cause is not found. Because it changes with the chopper state, a coupling between the summing and output nets across the chopper is the likely place. Integrator 2 takes its full step, so the shortfall acts as a mismatch between the two stages' references. It adds 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. There is no fix yet.
 
+Channel gain error
+------------------
+
+- The whole channel runs of attempt 5 give an exact D - Doff of 461.24, 461.12 and 461.04 at tt, ss_cold and ff_hot against the ideal 462.09 (0.18% to 0.23% low), while ``loop_gain`` predicts -0.089% (tt) and -0.115% (ff_hot). Block runs of the amplifier, both integrators and both comparators with phase sources (``benches/model_chain.sp`` through ``scripts/model_params.tcl``, ``signoff sim`` at each corner, 499, 486 and 555 CPU s) find two parts that the prediction leaves out, and the model built from them gives D = 230 + 233 and Doff = 0 + 1 at every corner, as the channel does.
+- The prediction shortens only the first amplifier output of the second half. In the channel the bridge conversion follows the shorted-input conversion, whose second half runs with REV = 1, so its first half also starts from a different output. The chain run switches ZERO and REV together as the channel does, and the first output after that switch is 0.61%, 0.56% and 0.88% low at tt, ss_cold and ff_hot, against 1.18%, 1.13% and 1.69% after the reversal. C3 holds back the same fraction of the step from the last output in both cases (0.59%, 0.56% and 0.85%), and the model applies it that way. At tt this costs 0.26 count (0.057%), where the prediction counts 0.038% for the second half alone.
+- The fit of ``loop_gain.tcl`` has no leak term. A free leak term in a fit of the chain in halves of 5 integrations at tt and ss_cold gives 0.8 to 1.0e-4 a cycle for both integrators and halves the largest misfit, against 8.6e-5 and 8.1e-5 from the integrator OTA's 81.9 and 82.5 dB. Taking that leak out of the fit moves the Cs1/Cref1 error at tt from -0.004% to +0.006% (first half), and the leak itself costs 0.09 count at tt in the model, most of it through Doff.
+- With both parts the model gives D - Doff = 461.57, 461.63 and 461.44 at tt, ss_cold and ff_hot (-0.113%, -0.101% and -0.142%), with the residues of the offset deck without mismatch at tt and, at the other corners, the chain's own residue per integration in both input modes. The channel is lower by a further 0.33, 0.51 and 0.40 count. The model therefore reproduces the channel's D and Doff but not this part of its unquantised D - Doff.
+- What was tried on the rest, all at tt and without mismatch: the offset deck in both input modes (505 CPU s) puts the bridge and ZERO residues 0.05 count apart at gain 20, so they are not the cause. The block chain driven in the channel's own sequence with halves of 8 (``benches/chain_sequence.sp``, 672 CPU s) gives D - Doff = 20.7897, and the model from the block runs and those residues 20.7848, 0.005 count (0.02%) apart. The same chain with the channel bench's 250 ns maximum step gives 20.7897 again (776 CPU s), so the time step is not the cause. What is left lies in what the channel has beyond these runs: the clock block with its level shifters and drivers, the kit buffers, and halves of 32. It is not found yet.
+- ``loop_gain.sp``, and the chain runs above, took their phases from an earlier clock generator (the other phase closing 277 ns after a CLK edge) and strobed the comparators as P2 closed, while the channel now strobes from P1D. The chain decks now take the offset deck's timing of the present generator. The figures above come from runs on the earlier timing.
+
 Simulation cost
 ---------------
 
