@@ -148,7 +148,7 @@ Channel gain error
 - The fit of ``loop_gain.tcl`` has no leak term. A free leak term in a fit of the chain in halves of 5 integrations at tt and ss_cold gives 0.8 to 1.0e-4 a cycle for both integrators and halves the largest misfit, against 8.6e-5 and 8.1e-5 from the integrator OTA's 81.9 and 82.5 dB. Taking that leak out of the fit moves the Cs1/Cref1 error at tt from -0.004% to +0.006% (first half), and the leak itself costs 0.09 count at tt in the model, most of it through Doff.
 - With both parts the model gives D - Doff = 461.57, 461.63 and 461.44 at tt, ss_cold and ff_hot (-0.113%, -0.101% and -0.142%), with the residues of the offset deck without mismatch at tt and, at the other corners, the chain's own residue per integration in both input modes. The channel is lower by a further 0.33, 0.51 and 0.40 count. The model therefore reproduces the channel's D and Doff but not this part of its unquantised D - Doff.
 - What was tried on the rest, all at tt and without mismatch: the offset deck in both input modes (505 CPU s) puts the bridge and ZERO residues 0.05 count apart at gain 20, so they are not the cause. The block chain driven in the channel's own sequence with halves of 8 (``benches/chain_sequence.sp``, 672 CPU s) gives D - Doff = 20.7897, and the model from the block runs and those residues 20.7848, 0.005 count (0.02%) apart. The same chain with the channel bench's 250 ns maximum step gives 20.7897 again (776 CPU s), so the time step is not the cause. What is left lies in what the channel has beyond these runs: the clock block with its level shifters and drivers, the kit buffers, and halves of 32. It is not found yet.
-- ``loop_gain.sp``, and the chain runs above, took their phases from an earlier clock generator (the other phase closing 277 ns after a CLK edge) and strobed the comparators as P2 closed, while the channel now strobes from P1D. The chain decks now take the offset deck's timing of the present generator. The figures above come from runs on the earlier timing.
+- ``loop_gain.sp``, and the chain runs above, took their phases from an earlier clock generator (the other phase closing 277 ns after a CLK edge) and strobed the comparators as P2 closed, while the channel now strobes from P1D. The chain decks now take the offset deck's timing of the present generator. The figures above come from runs on the earlier timing. On the present timing the model gives 461.57 at tt (chain runs of 494 CPU s) and 461.62 at ss_cold (the block runs of ``model_inl``, with that run's own residues), so the timing is not the cause either.
 
 Simulation cost
 ---------------
