@@ -2,7 +2,7 @@
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-SEQUENCERS := build/sim/channel_sequencer_32
+SEQUENCERS := build/sim/channel_sequencer_32 build/sim/channel_sequencer_tail_32
 LAYOUTS := build/layout/int_ota.gds build/layout/int1_cap.gds build/layout/int1_sw.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -33,6 +33,10 @@ sequencers: $(SEQUENCERS)
 build/sim/channel_sequencer_%: rtl/sequencer.sv benches/channel_sequencer.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -s channel_sequencer -Pchannel_sequencer.HALF=$* -o $@ $^
+
+build/sim/channel_sequencer_tail_%: rtl/sequencer.sv benches/channel_sequencer.sv benches/channel_sequencer_tail.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s channel_sequencer_tail -Pchannel_sequencer_tail.HALF=$* -o $@ $^
 
 test: all
 	tclsh tests/run.tcl
