@@ -113,6 +113,27 @@ foreach process $processes {
 
 # Run the processes side by side
 set running {}
+
+# Start the model's block runs beside them at tt
+# The block decks and the offset deck at gain 20 in both input modes give
+# the model's parameters, never a figure of the channel processes.
+if {$corner eq "tt"} {
+    set model [file join $folder model]
+    file delete -force $model
+    file mkdir [file join $model offset]
+    set steps [list \
+        [list tclsh scripts/model_params.tcl -out [file join $model blocks.params] -dir $model \
+            -header $header -netlist $netlist > [file join $model params.log]] \
+        [list tclsh scripts/offset_run.tcl -deck benches/offset.sp -header $header -netlist $netlist \
+            -dir [file join $model offset] > [file join $model offset_run.log]] \
+        [list tclsh scripts/offset_figure.tcl -log [file join $model offset run.log] -gains 16,24 \
+            -zero-gains 16,20,24 -zero-integrations 2 -extra-gains 20 -extra-integrations 2 \
+            -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
+    set command "cd '$root'"
+    foreach step $steps { append command " && [join $step] 2>&1" }
+    puts "channel_bench: starting the model's block runs"
+    dict set running model [open |[list sh -c $command] r]
+}
 foreach process $processes {
     set name [dict get $process name]
     set place [file join $folder $name]
@@ -122,9 +143,14 @@ foreach process $processes {
     dict set running $name [open |[list sh -c $command] r]
 }
 set failures {}
+set model_failure ""
 dict for {name pipe} $running {
     if {[catch {close $pipe} message]} {
-        lappend failures "$name: ngspice stopped ($message)"
+        if {$name eq "model"} {
+            set model_failure $message
+        } else {
+            lappend failures "$name: ngspice stopped ($message)"
+        }
     }
 }
 
@@ -176,14 +202,26 @@ if {[catch {exec tclsh $script -zero [file join $folder zero] -bridge [file join
 puts $output
 
 # Judge the model against the transistors at three inputs
+# The channel row's figures are printed by then, and a failed block run
+# still fails the bench.
 if {$corner eq "tt"} {
+    if {$model_failure ne ""} { fail "the model's block runs failed (see $model): $model_failure" }
+    set parameters [file join $model channel.params]
+    set channel [open $parameters w]
+    foreach part {blocks.params residues.params} {
+        set path [file join $model $part]
+        if {[catch {open $path} input]} { fail "cannot read '$path'" }
+        puts $channel [read $input]
+        close $input
+    }
+    close $channel
     set inputs {}
     foreach process [lrange $processes 1 end] {
         lappend inputs [dict get $process name] [dict get $process ratio]
     }
     set script [file join $root scripts channel_agreement.tcl]
-    if {[catch {exec tclsh $script -dir $folder -header $header -netlist $netlist \
-            -inputs $inputs -half $half -gain $gain 2>@1} output]} {
+    if {[catch {exec tclsh $script -dir $folder -inputs $inputs -params $parameters \
+            -half $half -gain $gain 2>@1} output]} {
         fail "agreement failed: $output"
     }
     puts $output

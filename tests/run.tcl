@@ -31,6 +31,7 @@ proc check {name condition} {
 source [file join $root tests cases ideal_code.tcl]
 source [file join $root tests cases offset_figure.tcl]
 source [file join $root tests cases channel_error.tcl]
+source [file join $root tests cases channel_agreement.tcl]
 source [file join $root tests cases bench_cost.tcl]
 source [file join $root tests cases loop_gain.tcl]
 
