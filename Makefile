@@ -46,11 +46,9 @@ test: all
 signoff: all
 	signoff run signoff/todzero.toml
 
-# Convert the bench bridge at typical and print the code
-# The run takes longer than the 60 minutes that CI allows it, so it gets its own time-out here.
+# Convert the bench bridge at typical in one sequential process and print the code
 channel: all
-	sed 's/^minutes = 60$$/minutes = 240/' signoff/todzero.toml > build/channel.toml
-	signoff sim build/channel.toml channel --corner tt
+	signoff sim benches/channel_whole.toml channel_whole --corner tt
 
 # Run each block's shortest bench where the supply, process and passive ranges cross
 # The two passive corners live in benches/crossings.toml, so CI never runs them.

@@ -29,6 +29,10 @@ lassign [channel_case zero_plus bridge_over -ratio 1.875e-3 -half 32 -gain 20] s
 check channel_error_clamp {$status == 0 && [dict get $figures code] == 4095 && [dict get $figures code_unclamped] == 4375}
 check channel_error_bridge_halves {[dict get $figures d_first] == 350 && [dict get $figures d_second] == 351}
 
+# Check a sequential run, whose one folder holds both conversions
+lassign [channel_case whole whole -ratio 1.875e-3 -half 32 -gain 20] status figures
+check channel_error_whole {$status == 0 && [dict get $figures error_lsb] == 3 && abs([dict get $figures doff_exact] - 1.7792) < 1e-3 && abs([dict get $figures d_exact] - 461.4417) < 1e-3}
+
 # Check that K follows the half length
 # At halves of 64 K is 0.791, so the logged raw offset of 3 no longer matches.
 lassign [channel_case zero_plus bridge_plus3 -ratio 1.875e-3 -half 64 -gain 20] status figures
