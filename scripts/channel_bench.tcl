@@ -127,8 +127,8 @@ if {$corner eq "tt"} {
         [list tclsh scripts/offset_run.tcl -deck benches/offset.sp -header $header -netlist $netlist \
             -dir [file join $model offset] > [file join $model offset_run.log]] \
         [list tclsh scripts/offset_figure.tcl -log [file join $model offset run.log] -gains 16,24 \
-            -zero-gains 16,20,24 -zero-integrations 2 -extra-gains 20 -extra-integrations 2 \
-            -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
+            -integrations 12 -extra-gains 20 -extra-integrations 4 -zero-gains 16,20,24 \
+            -zero-integrations 4 -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
     set command "cd '$root'"
     foreach step $steps { append command " && [join $step] 2>&1" }
     puts "channel_bench: starting the model's block runs"
