@@ -20,21 +20,23 @@ foreach path [list $header $netlist] {
 }
 
 # List the processes
-# Each process is the whole channel from the supply ramp. The shorted-input
-# process stops after the first conversion. Each bridge process enters the
-# tail cycle of the shorted-input conversion at the end of settling and
-# stops after the bridge conversion that follows.
+# Each process is the whole channel from the supply ramp. The sequencer
+# leaves power-down at the falling edge of 85 us and settles for 8 cycles, so
+# the shorted-input conversion takes its first phase 1 at 510 us and reports
+# at 3710 us. The bridge processes enter the tail cycle of that conversion at
+# the end of settling, so their bridge conversion reports at 3760 us. Each
+# process stops 10 us after its report.
 set half 32
 set gain 20
 set period 50e-6
 set row_ratio 1.875e-3
 set processes [list \
-    [dict create name zero ratio $row_ratio stop 3.67e-3 sequencer channel_sequencer_$half] \
-    [dict create name bridge ratio $row_ratio stop 3.72e-3 sequencer channel_sequencer_tail_$half]]
+    [dict create name zero ratio $row_ratio stop 3.72e-3 sequencer channel_sequencer_$half] \
+    [dict create name bridge ratio $row_ratio stop 3.77e-3 sequencer channel_sequencer_tail_$half]]
 if {$corner eq "tt"} {
     lappend processes \
-        [dict create name negative ratio -1.19e-3 stop 3.72e-3 sequencer channel_sequencer_tail_$half] \
-        [dict create name near_zero ratio 9.9e-5 stop 3.72e-3 sequencer channel_sequencer_tail_$half]
+        [dict create name negative ratio -1.19e-3 stop 3.77e-3 sequencer channel_sequencer_tail_$half] \
+        [dict create name near_zero ratio 9.9e-5 stop 3.77e-3 sequencer channel_sequencer_tail_$half]
 }
 
 # Read the circuit part of the channel deck
@@ -114,26 +116,6 @@ foreach process $processes {
 # Run the processes side by side
 set running {}
 
-# Start the model's block runs beside them at tt
-# The block decks and the offset deck at gain 20 in both input modes give
-# the model's parameters, never a figure of the channel processes.
-if {$corner eq "tt"} {
-    set model [file join $folder model]
-    file delete -force $model
-    file mkdir [file join $model offset]
-    set steps [list \
-        [list tclsh scripts/model_params.tcl -out [file join $model blocks.params] -dir $model \
-            -header $header -netlist $netlist > [file join $model params.log]] \
-        [list tclsh scripts/offset_run.tcl -deck benches/offset.sp -header $header -netlist $netlist \
-            -dir [file join $model offset] > [file join $model offset_run.log]] \
-        [list tclsh scripts/offset_figure.tcl -log [file join $model offset run.log] -gains 16,24 \
-            -integrations 12 -extra-gains 20 -extra-integrations 4 -zero-gains 16,20,24 \
-            -zero-integrations 4 -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
-    set command "cd '$root'"
-    foreach step $steps { append command " && [join $step] 2>&1" }
-    puts "channel_bench: starting the model's block runs"
-    dict set running model [open |[list sh -c $command] r]
-}
 foreach process $processes {
     set name [dict get $process name]
     set place [file join $folder $name]
@@ -143,14 +125,9 @@ foreach process $processes {
     dict set running $name [open |[list sh -c $command] r]
 }
 set failures {}
-set model_failure ""
 dict for {name pipe} $running {
     if {[catch {close $pipe} message]} {
-        if {$name eq "model"} {
-            set model_failure $message
-        } else {
-            lappend failures "$name: ngspice stopped ($message)"
-        }
+        lappend failures "$name: ngspice stopped ($message)"
     }
 }
 
@@ -201,11 +178,34 @@ if {[catch {exec tclsh $script -zero [file join $folder zero] -bridge [file join
 }
 puts $output
 
-# Judge the model against the transistors at three inputs
-# The channel row's figures are printed by then, and a failed block run
-# still fails the bench.
+# Run the model's block runs at tt
+# The block decks and the offset deck at gain 20 in both input modes give
+# the model's parameters, never a figure of the channel processes. They run
+# after the channel processes, so that the bench never holds more than four
+# cores.
 if {$corner eq "tt"} {
-    if {$model_failure ne ""} { fail "the model's block runs failed (see $model): $model_failure" }
+    set model [file join $folder model]
+    file delete -force $model
+    file mkdir [file join $model offset]
+    set steps [list \
+        [list tclsh scripts/model_params.tcl -out [file join $model blocks.params] -dir $model \
+            -header $header -netlist $netlist > [file join $model params.log]] \
+        [list tclsh scripts/offset_run.tcl -deck benches/offset.sp -header $header -netlist $netlist \
+            -dir [file join $model offset] > [file join $model offset_run.log]] \
+        [list tclsh scripts/offset_figure.tcl -log [file join $model offset run.log] -gains 16,24 \
+            -integrations 12 -extra-gains 20 -extra-integrations 4 -zero-gains 16,20,24 \
+            -zero-integrations 4 -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
+    set command "cd '$root'"
+    foreach step $steps { append command " && [join $step] 2>&1" }
+    puts "channel_bench: running the model's block runs"
+    flush stdout
+    if {[catch {exec sh -c $command} message]} {
+        fail "the model's block runs failed (see $model): $message"
+    }
+}
+
+# Judge the model against the transistors at three inputs
+if {$corner eq "tt"} {
     set parameters [file join $model channel.params]
     set channel [open $parameters w]
     foreach part {blocks.params residues.params} {
