@@ -132,42 +132,19 @@ dict for {name pipe} $running {
 }
 
 # Check each log and read its cost
-# ngspice can leave a run early with exit status 0, so the log decides too.
-set error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|failed!|no such vector}
 foreach process $processes {
     set name [dict get $process name]
-    set path [file join $folder $name run.log]
-    if {[catch {open $path} channel]} {
-        lappend failures "$name: no log"
-        continue
-    }
-    set cost [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp $error_pattern $line]} {
-            lappend failures "$name: [string trim $line]"
-        }
-        foreach {key label} {cpu_s {Total analysis time \(seconds\)} elapsed_s {Total elapsed time \(seconds\)} points {Transient timepoints} iterations {Total iterations}} {
-            if {[regexp "^$label = (\\S+)\\s*\$" $line -> value]} { dict set cost $key $value }
-        }
-    }
-    close $channel
-    foreach key {cpu_s elapsed_s points iterations} {
-        if {![dict exists $cost $key]} {
-            lappend failures "$name: no $key in its log"
-            dict set cost $key 0
-        }
-    }
+    set script [file join $root scripts process_cost.tcl]
     set cycles [expr {[dict get $process stop] / $period}]
-    puts [format "%s_cpu_s = %.1f" $name [dict get $cost cpu_s]]
-    puts [format "%s_elapsed_s = %.1f" $name [dict get $cost elapsed_s]]
-    puts "${name}_points = [dict get $cost points]"
-    puts "${name}_iterations = [dict get $cost iterations]"
-    puts [format "%s_cycles = %.1f" $name $cycles]
-    puts [format "%s_cpu_s_per_cycle = %.2f" $name [expr {[dict get $cost cpu_s] / $cycles}]]
+    if {[catch {exec tclsh $script -log [file join $folder $name run.log] -name $name -cycles $cycles 2>@1} output]} {
+        lappend failures $output
+    } else {
+        puts $output
+    }
 }
 if {[llength $failures]} {
     foreach failure $failures { puts stderr "channel_bench: $failure" }
-    fail "[llength $failures] problems in the channel processes"
+    fail "[llength $failures] of the channel processes failed"
 }
 
 # Judge the channel row
