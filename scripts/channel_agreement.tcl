@@ -66,13 +66,13 @@ foreach {name ratio} $inputs {
         fail "the model's code [dict get $model code] at $name is not $model_code from its D and Doff"
     }
 
-    # Give the shorted-input conversion once
+    # Give the model's shorted-input conversion once
     # Every model run converts the shorted input after its own wake-up, and
-    # each gives the same Doff.
+    # each gives the same Doff. The channel error script prints the
+    # transistors' Doff under the plain names.
     if {!$shorted_printed} {
-        pair doff_first [dict get $shorted d_first] [dict get $model doff_first]
-        pair doff_second [dict get $shorted d_second] [dict get $model doff_second]
-        pair doff_exact [dict get $shorted exact] [dict get $model doff_exact] %.4f
+        lappend lines "model_doff_first = [dict get $model doff_first]" "model_doff_second = [dict get $model doff_second]"
+        lappend lines [format "model_doff_exact = %.4f" [dict get $model doff_exact]]
         set shorted_printed 1
         set model_doff [list [dict get $model doff_first] [dict get $model doff_second]]
     } elseif {$model_doff ne [list [dict get $model doff_first] [dict get $model doff_second]]} {

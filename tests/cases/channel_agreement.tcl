@@ -19,7 +19,7 @@ set inputs {positive 1.875e-3 negative -1.19e-3}
 lassign [agreement below.params -inputs $inputs] status figures
 check agreement_below {$status == 0 && [dict get $figures difference_lsb] == -4 && [dict get $figures positive_difference_lsb] == -3}
 check agreement_codes {[dict get $figures positive_code] == 3580 && [dict get $figures model_positive_code] == 3577 && [dict get $figures negative_code] == 1071}
-check agreement_doff {[dict get $figures doff_first] == 1 && [dict get $figures model_doff_second] == 1 && abs([dict get $figures doff_exact] - 1.7792) < 1e-3}
+check agreement_doff {[dict get $figures model_doff_first] == 0 && [dict get $figures model_doff_second] == 1 && ![dict exists $figures doff_first]}
 check agreement_d {[dict get $figures negative_d_second] == -145 && [dict get $figures model_negative_d_second] == -146 && abs([dict get $figures negative_d_exact] + 292.4417) < 1e-3}
 
 # Check that the largest difference wins in the other order, with its sign
