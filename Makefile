@@ -2,7 +2,7 @@
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-SEQUENCERS := build/sim/channel_sequencer_32
+SEQUENCERS := build/sim/channel_sequencer_32 build/sim/channel_sequencer_tail_32
 LAYOUTS := build/layout/int_ota.gds build/layout/int1_cap.gds build/layout/int1_sw.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -34,6 +34,10 @@ build/sim/channel_sequencer_%: rtl/sequencer.sv benches/channel_sequencer.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -s channel_sequencer -Pchannel_sequencer.HALF=$* -o $@ $^
 
+build/sim/channel_sequencer_tail_%: rtl/sequencer.sv benches/channel_sequencer.sv benches/channel_sequencer_tail.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s channel_sequencer_tail -Pchannel_sequencer_tail.HALF=$* -o $@ $^
+
 test: all
 	tclsh tests/run.tcl
 	signoff run signoff/int1.toml
@@ -42,11 +46,9 @@ test: all
 signoff: all
 	signoff run signoff/todzero.toml
 
-# Convert the bench bridge at typical and print the code
-# The run takes longer than the 60 minutes that CI allows it, so it gets its own time-out here.
+# Convert the bench bridge at typical in one sequential process and print the code
 channel: all
-	sed 's/^minutes = 60$$/minutes = 240/' signoff/todzero.toml > build/channel.toml
-	signoff sim build/channel.toml channel --corner tt
+	signoff sim benches/channel_whole.toml channel_whole --corner tt
 
 # Run each block's shortest bench where the supply, process and passive ranges cross
 # The two passive corners live in benches/crossings.toml, so CI never runs them.
