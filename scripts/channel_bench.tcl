@@ -113,6 +113,31 @@ foreach process $processes {
     close $channel
 }
 
+# Start the model's block runs at tt
+# The block decks and the offset deck at gain 20 in both input modes give
+# the model's parameters, never a figure of the channel processes. They run
+# beside the channel processes on a fifth core, because after them they would
+# add about 20 minutes to the wall time of CI.
+set blocks ""
+if {$corner eq "tt"} {
+    set model [file join $folder model]
+    file delete -force $model
+    file mkdir [file join $model offset]
+    set steps [list \
+        [list tclsh scripts/model_params.tcl -out [file join $model blocks.params] -dir $model \
+            -header $header -netlist $netlist > [file join $model params.log]] \
+        [list tclsh scripts/offset_run.tcl -deck benches/offset.sp -header $header -netlist $netlist \
+            -dir [file join $model offset] > [file join $model offset_run.log]] \
+        [list tclsh scripts/offset_figure.tcl -log [file join $model offset run.log] -gains 16,24 \
+            -integrations 12 -extra-gains 20 -extra-integrations 4 -zero-gains 16,20,24 \
+            -zero-integrations 4 -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
+    set command "cd '$root'"
+    foreach step $steps { append command " && [join $step] 2>&1" }
+    puts "channel_bench: starting the model's block runs"
+    flush stdout
+    set blocks [open |[list sh -c $command] r]
+}
+
 # Run the processes side by side
 set running {}
 
@@ -129,6 +154,9 @@ dict for {name pipe} $running {
     if {[catch {close $pipe} message]} {
         lappend failures "$name: ngspice stopped ($message)"
     }
+}
+if {$blocks ne "" && [catch {close $blocks} message]} {
+    lappend failures "the model's block runs failed (see $model): $message"
 }
 
 # Check each log and read its cost
@@ -154,32 +182,6 @@ if {[catch {exec tclsh $script -zero [file join $folder zero] -bridge [file join
     fail "channel error failed: $output"
 }
 puts $output
-
-# Run the model's block runs at tt
-# The block decks and the offset deck at gain 20 in both input modes give
-# the model's parameters, never a figure of the channel processes. They run
-# after the channel processes, so that the bench never holds more than four
-# cores.
-if {$corner eq "tt"} {
-    set model [file join $folder model]
-    file delete -force $model
-    file mkdir [file join $model offset]
-    set steps [list \
-        [list tclsh scripts/model_params.tcl -out [file join $model blocks.params] -dir $model \
-            -header $header -netlist $netlist > [file join $model params.log]] \
-        [list tclsh scripts/offset_run.tcl -deck benches/offset.sp -header $header -netlist $netlist \
-            -dir [file join $model offset] > [file join $model offset_run.log]] \
-        [list tclsh scripts/offset_figure.tcl -log [file join $model offset run.log] -gains 16,24 \
-            -integrations 12 -extra-gains 20 -extra-integrations 4 -zero-gains 16,20,24 \
-            -zero-integrations 4 -residues [file join $model residues.params] > [file join $model offset_figure.log]]]
-    set command "cd '$root'"
-    foreach step $steps { append command " && [join $step] 2>&1" }
-    puts "channel_bench: running the model's block runs"
-    flush stdout
-    if {[catch {exec sh -c $command} message]} {
-        fail "the model's block runs failed (see $model): $message"
-    }
-}
 
 # Judge the model against the transistors at three inputs
 if {$corner eq "tt"} {
