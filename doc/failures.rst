@@ -176,3 +176,15 @@ channel
 - A whole run at ss_cold on the same netlists showed the cause before it stopped with "timestep too small" at 5.21 ms (4411 CPU s, 203047 points). In the bridge conversion comparator 1 decided -1 whenever V1 was +0.233 V and +1 only from +0.311 V up, so V1 ran between +0.23 and +0.47 V instead of around zero, and integrator 2, which takes V1 as its input, ramped to 2.04 V and stayed there. The new clock generator took STB from P2B, so the comparators strobed as the P2 switches closed. Cs2 loading V1 through those switches pulled V1 from +0.233 V to -0.046 V within 4 ns, before comparator 1 had regenerated. The previous generator drove STB and P2 from the same node (E2B), STB on the lighter load, and its tt run (attempt 2) did not show the failure. STB now comes from P1D, so the comparators decide once both integrators have stopped integrating and about 80 ns before P2 closes. The clocks bench reports this as ``strobe_lead_ns`` (87.6, 151.4 and 81.9 ns at tt, ss_cold and ff_hot, 67.8 ns at ss, 3.6 V, -40 C) and ``strobe_after_open_ns``, and no longer counts STB as a phase-2 switch in the non-overlap. The ``loop_gain`` bench on the drawn cells had shown the same race at ff_hot before the fix, with V1 pulled from +133 mV to -28 mV within 12 ns of P2 closing and comparator 1 deciding -1.
 - With the P1D strobe (attempt 4, commit 1bbe0d3 netlists, default chgtol, `signoff sim` beside CI) the bridge conversion counts D = 232 and 233 against 230 and 231 at tt and at ss_cold, V2 at the end of each phase 2 stays within 0.44 V (tt) and 0.28 V (ss_cold), and the code is 3590 against 3577 at both corners (13 LSB, two steps). The exact D - Doff is 463.24 at tt and 463.00 at ss_cold against 462.09, a gain error of +0.25% and +0.20%, which is the drawn first integrator's gain error that ``loop_gain`` predicts (+0.28% and +0.25%). channel_tt therefore still misses its 12 LSB by one step.
 - Fix: the shielded int1_sw (merge commit 9cea3e9, see gain error above). With it (attempt 5, `signoff sim` with a 240-minute time-out; tt on commit 231925b netlists, ss_cold and ff_hot on be297fa, which has the same netlists) the code is 3584 against 3577 at all three corners, 7 LSB or one step, and channel_tt and channel are met. At ss_cold and ff_hot Doff is 0 + 1 and D is 230 + 233 against 230 + 231. The exact D - Doff is now 0.18% to 0.23% low, about twice what ``loop_gain`` predicts for the same cells (-0.089% at tt, -0.115% at ff_hot); that difference is not analysed yet. The rows stay open in CI because a whole run takes 92 to 96 CPU minutes (5497, 5773 and 5500 s).
+
+Channel bench by conversion
+---------------------------
+
+- The first run of the split bench at tt (four processes side by side, 3547 to 3645 CPU s each, 47.8 to 49.0 CPU s a cycle beside seven other runs) stopped every process 50 us before its conversion reported, and every measure failed. The bench's sequencer is never reset, because Icarus sees no edge on reset_n while the bench holds it low from the first time point, so it leaves power-down one cycle later than the schedule assumed. The shorted-input conversion reports at 3710 us and the bridge conversion at 3760 us. The processes now stop 10 us after those reports, at 3.72 and 3.77 ms. The bench exited non-zero on that run, as it must.
+- A second run at tt on the corrected stops was ended at about 43 CPU minutes, before any process had reported, when the shell that had started it closed. Its logs hold no figure, and it is not counted as an attempt.
+
+Offset bench in both input modes
+--------------------------------
+
+- With the shorted-input sequences at gains 20 and 24 entered from one another with ZERO held, the copy with the moved ZERO short (``tests/faults/amp_zero_short_at_pins.patch``) stopped in ``offset_figure.tcl`` at tt, because the fifth reading at gain 20 did not hold one reference step. The gain had changed while ZERO kept the amplifier's inputs shorted, so that sequence started from the wrong state. Each shorted-input sequence at gains 24 and 20 now starts from a bridge sequence, as the product's ZERO conversion follows a bridge conversion, and the patched copy gives a figure (-55 LSB at tt without mismatch).
+- The deck misses its budget of 9 CPU minutes at the slowest corner: 612 to 624 s at ss_cold and 546 to 552 s at ff_hot (483 to 486 s at tt), each beside seven to nine other runs. The first order of the sequences took 613 to 619 s at ss_cold. About ten cycles fewer would meet it, for example one reset shared by the gain 16 and gain 20 sequences, or halves of a reset and one integration for the shorted-input sequences with the reference part taken from the bridge sequences. Neither was run, so the bench's time-out is 14 minutes.
