@@ -119,6 +119,22 @@ SETTLE is a port of its own because no other sequencer output marks the settling
 | offset_first_raw, offset_second_raw, offset_raw | out | K x D of each half and of the conversion, in LSB, before calibration |
 | offset_first_cal, offset_second_cal, offset_cal | out | the same after subtracting the stored shorted-input values |
 
+## Model
+
+The model in `model/` is a real-number SystemVerilog description of the channel, driven by `rtl/sequencer.sv` unchanged in Icarus. Each block is a file (`amplifier.sv`, `integrator1.sv`, `integrator2.sv`, `comparator.sv`, `reference.sv`, joined in `channel.sv`), and `model/bench.sv` feeds it the bridge, reads its parameter file and prints D, Doff, their unquantised values and the peak of V2. `scripts/model_run.tcl` compiles and runs it for one input. The blocks follow the phases of the transistor channel: the amplifier samples in phase 1 and amplifies in phase 2, with REVA at once, and each integrator integrates in phase 1 with REV reaching it at the start of a phase 1.
+
+| block | equation | parameters |
+|---|---|---|
+| amplifier | Vout = G (1 + e_G) Vin, less the fraction m of the step from the previous output that C3 still holds | `amp_gain_error_gG`, `amp_memory_gG` |
+| integrator 1 | V1 <- V1 (1 - leak) + a (1 + r) Vout - D1 (a Vr - deficit) + slope, and V1 <- reset in a reset cycle | `int1_scale_H`, `int1_ratio_error_H`, `int1_leak`; `MODE_gG_H_reset_v`, `MODE_gG_H_slope_v`, `MODE_gG_H_reference_v` |
+| integrator 2 | V2 <- V2 (1 - leak) + b (1 + r) V1 - D2 b Vr + offset | `int2_scale_H`, `int2_ratio_error_H`, `int2_offset_H_v`, `int2_leak` |
+| comparators | D = +1 when V >= offset, and +1 in a forced cycle | `comp1_offset_v`, `comp2_offset_v` |
+| reference | Vr = Vexc Cref/53, with Cref 4 units (5 at gain 24) | `vexc_v` |
+
+H is the OTA polarity (`first` or `second` half), MODE the input mode (`bridge` or `zero`), and G the gain. The bridge and shorted-input residues are separate parameters, so the calibrated zero code is their difference and is not zero by construction. Every parameter comes from block runs at the corner and seed being judged, made by the same bench that uses them, and no value is typed in or kept between runs. `scripts/model_params.tcl` runs four short decks through the bench's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: `model_amp` (the amplifier at each gain), `model_chain` (amplifier, both integrators and comparators in halves of four integrations at gain 20, entered from a shorted-input conversion as the channel is, with both bridge signs), `model_comp` (each comparator on slow ramps of both directions) and `int_ota_ac` (the OTA's DC gain, which sets the leak). The residues come from the offset deck through `scripts/offset_figure.tcl -residues`. With ideal parameters the model gives exactly the D, Doff, code and unquantised values of `scripts/ideal_code.tcl` at 33 inputs, every gain and halves of 32 and 64 (`tests/cases/model_run.tcl`).
+
+Three benches run the model. `offset` converts a balanced bridge after a ZERO conversion at each gain (halves of 64, the product) with the residues of its own run and prints `zero_error_lsb`. It runs the model with its residues alone and every other parameter at its ideal value, because the block runs of `model_params.tcl` take 8 CPU minutes and would double each of its 30 runs. `model_inl` runs the block decks and the offset deck, then converts 33 bridge points from -2.5 to +2.5 mV/V at each gain in single noise-free conversions and prints `inl_lsb` against the best-fit line through the unclamped codes of all 33 points, and the peak of V2 over a gain-24 sweep that takes both outcomes of every exact comparator tie. `channel` at tt runs the same block decks beside its transistor processes and compares the model's calibrated codes with theirs at three inputs (`difference_lsb`).
+
 ## Gain error
 
 The channel's D - Doff holds the input exactly only if integrator 1 meets two conditions: Cs1/Cref1 must be 53/4, and its scale, Cref1 x Vexc / (Ci1 x Vr), must be 1. The second condition matters because comparator 2 counts the sum of V1 in units of Vr, so a scale error weights the integrator-2 part of D wrongly, by an amount that follows the mean of V1 and therefore the input. The `loop_gain` bench measures both. It reads V1, V2 and the amplifier output at the end of every phase 2 and the decisions of every phase 1, and fits V1(k+1) - V1(k) = a x Vamp - beta x D1 x Vr + c for each half over both of its conversions, and V2 likewise. `scripts/loop_gain.tcl` then runs the channel's sequence at halves of 32 with the fitted steps and ideal comparators, and prints the gain error with each part alone. A step whose phase 2 holds the amplifier's reversal is left out of the fit, because the Cs1 bottom plates couple the reversed output into the held V1.
