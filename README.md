@@ -196,7 +196,7 @@ The drawn first integrator leaves a residue of about 0.3 mV at V1 per integratio
 
 You need the IHP SG13G2 PDK in `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic, Tcl and the sign-off command `signoff`, which is installed on the design machines and brings its own KLayout and netgen. Only a `SIGNOFF PASS` as the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
-    make channel    # converts the bench bridge at typical and prints the code (about 90 CPU minutes)
+    make channel    # converts the bench bridge at typical in one process, shorted input and bridge in sequence (about 100 CPU minutes)
     make test       # runs the script tests, then signoff run on signoff/int1.toml and signoff/todzero.toml
 
 `make crossings` runs each block's shortest bench where the supply, process and passive ranges cross, outside CI. `doc/crossings.rst` records the runs.
@@ -207,8 +207,9 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 
 | bench | what it runs | figures |
 |---|---|---|
-| channel | whole channel from a supply ramp and PD, sequencer in Icarus through d_cosim, wake-up, a shorted-input conversion and a conversion at +75% of full scale, gain 20, halves of 32 | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua`; D and Doff of each half beside the ideal ones, their exact values D + V2/Vr with V2 read after the final strobe, and the exact raw offset `offset_raw_uv` (`scripts/channel_error.tcl`) |
-| offset | amplifier, integrator 1 and comparator 1, phases from sources with the clock generator's tt timing (measured by the clocks bench), the DAC on the bridge top and bottom driven by comparator 1, the channel's wake-up, then 8 + 8 cycles at gain 16 and 8 + 8 at gain 24 on the balanced bridge | `offset_g16_uv`, `offset_g24_uv` and the larger magnitude `offset_uv` (by `scripts/offset_figure.tcl`), `vcm_settle_v`; the predicted raw offset of the channel bench's conversion `offset_channel_g16_uv`, `offset_channel_g24_uv` and their larger magnitude `offset_channel_uv`, each with its three parts |
+| channel | whole channel from a supply ramp and PD with the sequencer in Icarus through d_cosim, one ngspice process a conversion, side by side (`scripts/channel_bench.tcl`): the wake-up with its shorted-input conversion, and the conversion at +75% of full scale entered from the REV = 1 tail cycle of a shorted-input conversion with ZERO held, gain 20, halves of 32; at tt two more bridge inputs (-1.19e-3 and +9.9e-5) and the model's block runs beside them | `error_lsb` against `scripts/ideal_code.tcl`, `offset_raw_lsb`, `idd_ua`; D and Doff of each half beside the ideal ones and their unquantised values, codes formed from D and Doff as the sequencer forms them (`scripts/channel_error.tcl`); at tt `difference_lsb` with D, Doff and the unquantised values of model and transistors at each input (`scripts/channel_agreement.tcl`) |
+| offset | amplifier, integrator 1 and comparator 1, phases from sources with the clock generator's tt timing, the DAC on the bridge top and bottom driven by comparator 1, the channel's wake-up, then 8 + 8 cycles at gain 16 and 8 + 8 at gain 24 on the balanced bridge, and four short conversions (reset and two integrations a half) with ZERO at gain 24, the bridge at gain 20, ZERO at gain 20 and ZERO at gain 16 (`scripts/offset_run.tcl`) | `offset_g16_uv`, `offset_g24_uv` and the larger magnitude `offset_uv`, `offset_zero_gG_uv`, `vcm_settle_v`, the predicted raw offset of the channel's conversion (`scripts/offset_figure.tcl`); the residue difference of the two input modes in counts of the product conversion at each gain, and the model's calibrated zero code at each gain with the worst as `zero_error_lsb` (`scripts/zero_code.tcl`) |
+| model_inl | `scripts/model_params.tcl` block decks and the offset deck at the corner judged, then the model at 33 bridge points from -2.5 to +2.5 mV/V at each gain, halves of 64 | `inl_gG_lsb` and the worst `inl_lsb` (`scripts/inl_figure.tcl`), the peak of V2 over a gain-24 sweep with both outcomes of every exact tie |
 | gain | amplifier at `{gain}` with its Cs1 load, two bridge imbalances, both REV states | `error_pct` |
 | noise | `.noise` of the amplifier in phase 2 plus the sampled kT/C, averaged over one conversion (an estimate) | `input_uv` |
 | loop_gain | amplifier, both integrators and both comparators with the offset bench's phases, one conversion of 8 + 8 cycles at gain 20 on the bridge at +75% of full scale and one on the balanced bridge | each half's Cs1/Cref1 error (`ratio_error_h1_pct`, `ratio_error_h2_pct`), the scale of integrator 1 and the ratio of integrator 2, the first amplifier sample after the reversal, the bench conversion's own gain error and the channel's predicted gain error with each part alone (`scripts/loop_gain.tcl`) |
@@ -300,9 +301,10 @@ The channel and agreement runs are each a single process of 75 to 117 CPU minute
 | xschem/ | leaf cell schematics and symbols |
 | spice/ | block and channel levels (`amp`, `int1`, `int2`, `clocks`, `channel`) |
 | rtl/ | `sequencer.sv` |
+| model/ | the real-number model of the channel and its bench top level |
 | benches/ | ngspice testbenches, the bench bridge and the bench top level of the sequencer |
 | layout/ | `int1.tcl`, the Magic script that draws the first integrator |
-| scripts/ | `ideal_code.tcl`, `channel_error.tcl`, `offset_figure.tcl`, `loop_gain.tcl`, `common.tcl` (their option reading and reference step), `bench_cost.tcl`, the capacitor array's schematic writer and the layout picture |
+| scripts/ | the measurement scripts (`ideal_code.tcl`, `channel_error.tcl`, `conversion.tcl`, `channel_agreement.tcl`, `offset_figure.tcl`, `zero_code.tcl`, `inl_figure.tcl`, `loop_gain.tcl`, `process_cost.tcl`, `bench_cost.tcl`, with `common.tcl` for their option reading and reference step), the command benches (`channel_bench.tcl`, `offset_run.tcl`, `model_params.tcl`, `model_inl.tcl`), the model runner `model_run.tcl`, the capacitor array's schematic writer and the layout picture |
 | signoff/ | configurations (`todzero.toml`, `int1.toml`), locked and staged limits, and the pending list |
 | tests/ | tests of the scripts (`tclsh tests/run.tcl`) |
 | doc/ | design review table and design failures |
