@@ -4,42 +4,6 @@
 set script_name loop_gain
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Solve a small linear least-squares problem by its normal equations
-proc fit {rows values} {
-    set size [llength [lindex $rows 0]]
-    for {set i 0} {$i < $size} {incr i} {
-        set line {}
-        for {set j 0} {$j < $size} {incr j} {
-            set sum 0.0
-            foreach row $rows { set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}] }
-            lappend line $sum
-        }
-        set sum 0.0
-        foreach row $rows value $values { set sum [expr {$sum + [lindex $row $i] * $value}] }
-        lappend line $sum
-        lappend matrix $line
-    }
-    for {set i 0} {$i < $size} {incr i} {
-        set pivot [lindex $matrix $i $i]
-        if {abs($pivot) < 1e-30} { fail "the fit is singular" }
-        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
-            set factor [expr {[lindex $matrix $k $i] / $pivot}]
-            for {set j $i} {$j <= $size} {incr j} {
-                lset matrix $k $j [expr {[lindex $matrix $k $j] - $factor * [lindex $matrix $i $j]}]
-            }
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $size]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
-        }
-        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    return $result
-}
-
 proc rms {rows values result} {
     set sum 0.0
     foreach row $rows value $values {
