@@ -6,7 +6,7 @@ SEQUENCERS := build/sim/channel_sequencer_32 build/sim/channel_sequencer_tail_32
 LAYOUTS := build/layout/int_ota.gds build/layout/int1_cap.gds build/layout/int1_sw.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sequencers layout test signoff channel crossings review-runs clean
+.PHONY: all netlists sequencers layout test signoff channel agreement crossings review-runs clean
 
 all: netlists sequencers layout
 
@@ -38,10 +38,15 @@ build/sim/channel_sequencer_tail_%: rtl/sequencer.sv benches/channel_sequencer.s
 	@mkdir -p build/sim
 	iverilog -g2012 -s channel_sequencer_tail -Pchannel_sequencer_tail.HALF=$* -o $@ $^
 
+# Run both configurations side by side
+# The drawn integrator's run is short, so it shares the cores with the long
+# channel configuration instead of adding its minutes before it.
 test: all
 	tclsh tests/run.tcl
-	signoff run signoff/int1.toml
-	signoff run signoff/todzero.toml
+	signoff run signoff/int1.toml > build/int1.log 2>&1 & int1=$$!; \
+	signoff run signoff/todzero.toml; todzero=$$?; \
+	wait $$int1; int1_status=$$?; cat build/int1.log; \
+	test $$todzero -eq 0 && test $$int1_status -eq 0
 
 signoff: all
 	signoff run signoff/todzero.toml
@@ -49,6 +54,10 @@ signoff: all
 # Convert the bench bridge at typical in one sequential process and print the code
 channel: all
 	signoff sim benches/channel_whole.toml channel_whole --corner tt
+
+# Compare the model with the transistors at three inputs
+agreement: all
+	signoff sim benches/channel_whole.toml channel_agreement --corner tt
 
 # Run each block's shortest bench where the supply, process and passive ranges cross
 # The two passive corners live in benches/crossings.toml, so CI never runs them.

@@ -6,8 +6,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Read the arguments
-set usage "usage: channel_bench.tcl -dir DIR -header FILE -netlist FILE -corner NAME"
-set options [read_options $usage [dict create -dir "" -header "" -netlist "" -corner ""] $argv]
+set usage "usage: channel_bench.tcl -dir DIR -header FILE -netlist FILE -corner NAME -agreement 0|1"
+set options [read_options $usage [dict create -dir "" -header "" -netlist "" -corner "" -agreement ""] $argv]
 dict for {key value} $options {
     if {$value eq ""} { fail "missing $key" }
 }
@@ -15,6 +15,9 @@ set folder [file normalize [dict get $options -dir]]
 set header [file normalize [dict get $options -header]]
 set netlist [file normalize [dict get $options -netlist]]
 set corner [dict get $options -corner]
+set agreement [dict get $options -agreement]
+if {$agreement ni {0 1}} { fail "bad -agreement '$agreement'" }
+if {$agreement && $corner ne "tt"} { fail "the agreement runs at tt only" }
 foreach path [list $header $netlist] {
     if {![file readable $path]} { fail "cannot read '$path'" }
 }
@@ -33,7 +36,7 @@ set row_ratio 1.875e-3
 set processes [list \
     [dict create name zero ratio $row_ratio stop 3.72e-3 sequencer channel_sequencer_$half] \
     [dict create name bridge ratio $row_ratio stop 3.77e-3 sequencer channel_sequencer_tail_$half]]
-if {$corner eq "tt"} {
+if {$agreement} {
     lappend processes \
         [dict create name negative ratio -1.19e-3 stop 3.77e-3 sequencer channel_sequencer_tail_$half] \
         [dict create name near_zero ratio 9.9e-5 stop 3.77e-3 sequencer channel_sequencer_tail_$half]
@@ -119,7 +122,7 @@ foreach process $processes {
 # beside the channel processes on a fifth core, because after them they would
 # add about 20 minutes to the wall time of CI.
 set blocks ""
-if {$corner eq "tt"} {
+if {$agreement} {
     set model [file join $folder model]
     file delete -force $model
     file mkdir [file join $model offset]
@@ -184,7 +187,7 @@ if {[catch {exec tclsh $script -zero [file join $folder zero] -bridge [file join
 puts $output
 
 # Judge the model against the transistors at three inputs
-if {$corner eq "tt"} {
+if {$agreement} {
     set parameters [file join $model channel.params]
     set channel [open $parameters w]
     foreach part {blocks.params residues.params} {
