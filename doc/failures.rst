@@ -182,6 +182,7 @@ Channel bench by conversion
 
 - The first run of the split bench at tt (four processes side by side, 3547 to 3645 CPU s each, 47.8 to 49.0 CPU s a cycle beside seven other runs) stopped every process 50 us before its conversion reported, and every measure failed. The bench's sequencer is never reset, because Icarus sees no edge on reset_n while the bench holds it low from the first time point, so it leaves power-down one cycle later than the schedule assumed. The shorted-input conversion reports at 3710 us and the bridge conversion at 3760 us. The processes now stop 10 us after those reports, at 3.72 and 3.77 ms. The bench exited non-zero on that run, as it must.
 - A second run at tt on the corrected stops was ended at about 43 CPU minutes, before any process had reported, when the shell that had started it closed. Its logs hold no figure, and it is not counted as an attempt.
+- In the clean-clone CI run of commit 49952f4 every process at every corner ran to its stop (4182 to 4385 CPU s at tt, 55.5 to 58.9 CPU s a cycle beside 12 other runs; 4237 to 4314 s at ss_cold, 3721 to 3760 s at ff_hot), and the measures found the valid pulses, but every sequencer log lacked the conversion that mattered, so the bench stopped with "0 conversions" and gave no figure. The bench top level writes a conversion at the rising edge after its valid pulse, 50 us after the report, and the stops lay 10 us after the report. Each process now stops one cycle later, at 3.77 and 3.82 ms. The V2 that the same runs read after the final strobe gives unquantised values 1.7116 (Doff) and 462.962 (D, if D = 463) at tt, against 1.7118 and 462.9507 in the sequential run on the same netlists.
 
 Offset bench in both input modes
 --------------------------------

@@ -27,19 +27,20 @@ foreach path [list $header $netlist] {
 # leaves power-down at the falling edge of 85 us and settles for 8 cycles, so
 # the shorted-input conversion takes its first phase 1 at 510 us and reports
 # at 3710 us. The bridge processes enter the tail cycle of that conversion at
-# the end of settling, so their bridge conversion reports at 3760 us. Each
-# process stops 10 us after its report.
+# the end of settling, so their bridge conversion reports at 3760 us. The bench
+# top level logs a conversion at the rising edge after its valid pulse, so
+# each process stops 10 us after that edge, one cycle after its report.
 set half 32
 set gain 20
 set period 50e-6
 set row_ratio 1.875e-3
 set processes [list \
-    [dict create name zero ratio $row_ratio stop 3.72e-3 sequencer channel_sequencer_$half] \
-    [dict create name bridge ratio $row_ratio stop 3.77e-3 sequencer channel_sequencer_tail_$half]]
+    [dict create name zero ratio $row_ratio stop 3.77e-3 sequencer channel_sequencer_$half] \
+    [dict create name bridge ratio $row_ratio stop 3.82e-3 sequencer channel_sequencer_tail_$half]]
 if {$agreement} {
     lappend processes \
-        [dict create name negative ratio -1.19e-3 stop 3.77e-3 sequencer channel_sequencer_tail_$half] \
-        [dict create name near_zero ratio 9.9e-5 stop 3.77e-3 sequencer channel_sequencer_tail_$half]
+        [dict create name negative ratio -1.19e-3 stop 3.82e-3 sequencer channel_sequencer_tail_$half] \
+        [dict create name near_zero ratio 9.9e-5 stop 3.82e-3 sequencer channel_sequencer_tail_$half]
 }
 
 # Read the circuit part of the channel deck
