@@ -283,20 +283,20 @@ The cost of the channel run is set by the switching events of each clock edge an
 
 ### CI schedule
 
-CI runs on 8 cores. The schedule below is cycles x CPU seconds a cycle at each corner, plus the build, with the model benches that are not built yet estimated from the block runs they will need.
+CI runs on 8 cores. `make test` runs `signoff/int1.toml` beside `signoff/todzero.toml`, and signoff runs eight bench runs at once in the order of the rows, so the 30 offset runs go first and the channel processes start when they are done. A command bench counts as one run, while the channel bench starts two ngspice processes at each corner. The clean-clone CI run of commit 49952f4 measured the schedule below.
 
-| part | runs | CPU minutes each | core-minutes | wall minutes |
-|---|---|---|---|---|
-| build (netlists, layout, sequencer) and script tests | 1 | 1 | 1 | 1 |
-| int1 configuration (DRC, LVS, extraction, int_ota_ac) | 1 | 2 | 2 | 2 |
-| offset, ten seeds at three corners | 30 | 5 to 7.5 | 190 | 24 on 8 cores |
-| gain, clocks and the small benches, three corners | about 20 | 0.1 to 3.5 | 20 | 3 |
-| channel, 137 cycles at 33 s a cycle | 3 | 75 | 225 | 75 |
-| agreement (three transistor conversions at tt, parallel), to come | 3 | 75 | 225 | 75 |
-| model_zero, ten seeds of block runs at three corners, to come | 30 | 5 | 150 | 19 on 8 cores |
-| model_inl, logic and flow, to come | 3 | 5 | 15 | 5 |
+| part | runs | CPU each | wall minutes in that run |
+|---|---|---|---|
+| build and script tests | 1 | about 1 minute | 2 |
+| int1 configuration | 1 | about 4 minutes | 6 (before todzero then) |
+| offset, ten seeds at three corners | 30 | 521 to 595 s (tt), 613 to 664 s (ss_cold), 524 to 537 s (ff_hot) | 32 |
+| channel processes, 74.4 and 75.4 cycles | 2 a corner, and 2 more at tt | 4182 to 4385 s at tt and ss_cold, 55.5 to 58.9 s a cycle; 3721 to 3760 s at ff_hot, 49.4 to 50.5 s a cycle | 73, beside the rest |
+| the model's block runs of the agreement at tt | 1 | about 17 minutes | beside the channel |
+| model_inl at three corners | 3 | block runs 14.5 minutes, then the offset deck | cut at 25 minutes |
+| gain, clocks and the small benches | 24 | 1 to 54 s elapsed; gain cut at 2 minutes | beside the channel |
+| planted faults | 2 | the ZERO fault: two offset runs at tt, clean and planted | 16 |
 
-The channel and agreement runs are each a single process of 75 to 117 CPU minutes, so a CI run takes at least that long however many cores it has, and the whole comes to about 830 core-minutes, 104 minutes on 8 cores if every core is busy. This fits the 110 minutes only if the six long runs start first, and it is far over the 30 minute aim. CI therefore still cuts each channel run at 60 minutes (`minutes = 60`), and the channel rows stay in `signoff/pending` with the figures of the whole runs made outside CI. Because the budget was missed after the recorded attempts, each bench's `minutes` in `signoff/todzero.toml` and `signoff/int1.toml` is the longest measured time of one of its runs plus 30%, rounded up to whole minutes and at least 2, with the figure in a comment beside it: 10 minutes for an offset run (438 s in CI), 2 for each run of gain, clocks, noise, bias_start, powerdown, int_ota_ac, amp_ota_ac, clocks_cross, comp_force and amp_wake, 3 for int1_step and 33 for loop_gain. The floor of 2 minutes is there because identical short runs vary by up to a third on this shared machine. The channel's own would be 110 to 152 minutes, which would take `make test` past 110 minutes, so it keeps 60.
+The spec check took 105.6 minutes and `make test` about 131, past the 120 minutes in which CI must land and the 100 minutes of its budget, and the channel processes ran at 50 to 59 CPU s a cycle against the 36 s budget, because 12 to 14 processes shared the 8 cores. The agreement inputs and their block runs therefore run by `make agreement` outside CI, which takes three processes off the channel phase (`model_agreement` stays in `signoff/pending`). The int1 configuration and its planted ZERO fault run beside the todzero configuration, so that the fault's four offset runs no longer follow the whole run. The time-outs of the offset, gain and model_inl benches are set from that run's load. Counted the same way, the present schedule is about 2 + 32 + 65 + 2 minutes, about 100 minutes, and it has not yet been measured.
 
 ## Layout of the sources
 
