@@ -192,7 +192,7 @@ The first amplifier output after the reversal needs REV at the amplifier one cyc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The model, the sequencer's own testbench and OpenROAD flow, two of the four planted faults and the temperature channel are not built yet. The whole-channel rows stay open because a channel run takes 84 to 117 CPU minutes against the 60 that CI gives it and the 25 of its budget; whole runs outside CI on the present cells meet channel_tt, channel and supply_current at every corner (attempt 5). The cost budget was missed after the recorded attempts of `doc/failures.rst` (Simulation cost): fewer events a clock edge, fewer devices, pivtol at ss_cold, chgtol at four settings, trtol and reltol, a ramp-free start. Each bench therefore has `minutes` from the longest measured elapsed time of one of its runs plus 30%, at least 2 (see Bench CPU time), except the channel, which keeps 60 because its own 110 to 152 would take `make test` past 110 minutes. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
+`signoff/pending` lists every row that is not met and every part that is not built, and CI prints it. The sequencer's own testbench and OpenROAD flow, the planted fault of the logic and the temperature channel are not built yet, and `model_agreement` runs only by `make agreement` (see CI schedule). The channel bench now runs one ngspice process a conversion, so channel_tt, channel and supply_current are judged in CI. Whole runs outside CI on the present cells meet them at every corner (attempt 5), and the split processes read the same V2 after the final strobe as a sequential run at tt, but the split bench has not yet given its codes in CI, because its first CI run stopped each process before its conversion was logged (`doc/failures.rst`). The channel processes miss the CPU budget of 36 s a simulated cycle (50 to 59 s beside CI), and the offset runs miss their 9 minutes at ss_cold (613 to 664 s), so each bench has `minutes` from its measured elapsed time under CI load plus 30%. The noise estimate of 4.3 uV at gain 16 misses the 3 uV stretch row, because the thermal noise of the amplifier's input pair dominates, and doubling its current and Miller capacitors gave only 3.8 uV. The first amplifier output after a reversal is 1.2% low, because C3 still holds the old polarity. The channel's gain error before calibration misses its 0.05% budget (-0.089% at tt and -0.115% at ff_hot predicted by `loop_gain`), because Ci1 carries about 5 fF too much wiring coupling in int1_cap and because of the first amplifier output (see Gain error).
 
 The drawn first integrator leaves a residue of about 0.3 mV at V1 per integration that reversal does not cancel, because it enters after the amplifier. It sets most of the offset figure (6 to 9 uV/V at gain 16), so the 5 uV/V target needs a change to the layout of int1. The drawn first integrator also makes the reference step 0.25% to 0.29% short of Vexc x 4/53 in both REVI states (0.01% on the schematic cells), because of the same coupling on Ci1. The first drawn cut was 1.8% short while REVI was low. Because integrator 2 takes the full step, this adds about 3.7 uV at gain 20 to the raw offset of a shorted-input conversion in halves of 32. A copy of the channel deck with the previous comparator stopped with "timestep too small" in the supply ramp at tt, 2.1 V, 27 C and at tt, 3.0 V, -40 C, which are not corners of the specification. The cause is not found.
 
