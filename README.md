@@ -14,7 +14,7 @@ todzero is a ratiometric piezoresistive pressure channel for a tyre-pressure sen
 
 ## Results
 
-The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. The offset, zero-code and residue rows come from the clean-clone CI run of commit 49952f4 (2026-12-24), the INL and V2 rows from `signoff sim` runs of `model_inl` on the same cells, and, unless a row says otherwise, every other figure from the CI run on commit be297fa (`make test` in a clean clone, 2026-12-24: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. A whole channel run takes 84 to 117 CPU minutes (92 to 96 on the present cells), longer than the 60 minutes that CI gives it, so the whole-channel figures come from runs of the channel bench with a 240-minute time-out (as `make channel` sets it) on the same netlists, and CI still lists those rows as open. Every open row is in `signoff/pending`.
+The channel is built on first-cut transistors with the first integrator drawn, and converts in ngspice with the sequencer in the loop. The offset, zero-code and residue rows come from the clean-clone CI run of commit 49952f4 (2026-12-24), the INL and V2 rows from `signoff sim` runs of `model_inl` on the same cells, and, unless a row says otherwise, every other figure from the CI run on commit be297fa (`make test` in a clean clone, 2026-12-24: `signoff run signoff/int1.toml` and `signoff/todzero.toml`). "Drawn" means that the bench holds the extracted int_ota, int1_cap and int1_sw and the schematics of every other cell. The whole-channel figures come from sequential whole runs (attempt 5, `make channel`) on the same netlists. CI now judges them on the channel bench split by conversion, whose first CI run lost its codes to the stop fault described under Open items. Every open row is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The channel is built on first-cut transistors with the first integrator drawn, a
 | model_agreement | within 4 LSB | no figure yet, pending (runs by `make agreement`) | | | model and drawn | channel |
 | logic_failures, flow rows | 0 and no negative slack | logic bench and flow not built | | | | |
 
-The offset figures are 7.7, 6.9 and 8.7 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 8.5, 7.6 and 9.7 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 5 with a 240-minute time-out on the present netlists: tt on the netlists of commit 231925b, which are the same as those of be297fa (5497 CPU s), and ss_cold and ff_hot on be297fa beside its CI run (5773 and 5500 CPU s, `build/signoff/ch6_*`). At every corner the code is 3584 against the ideal 3577, 7 LSB or one step high, so channel_tt and channel are met. At ss_cold and ff_hot the shorted-input conversion gives Doff = 0 + 1 exactly as the ideal modulator does, and the bridge conversion D = 230 + 233 against 230 + 231. The exact D - Doff is 0.18% to 0.23% low, about twice the -0.089% (tt) and -0.115% (ff_hot) that `loop_gain` predicts for the same cells; the difference is not analysed yet. The exact raw offsets, +20.8, +14.0 and +28.3 uV (6.9, 6.7 and 7.9 uV/V), lie inside the ranges that the offset bench predicts over its ten seeds at each corner. In attempt 4, on the netlists of commit 1bbe0d3 (first drawn cut, comparators strobing from P1D), every corner gave Doff = +1 and D = 465 against 461, the code 3590 against 3577, 13 LSB or two steps high: the exact D - Doff was 0.20% to 0.25% high, the gain error of that cut that `loop_gain` predicted (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt missed its 12 LSB by one step. The exact raw offset at tt in attempt 4, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). Attempt 5 and the CI run on commit be297fa are on those cells, and `signoff/int1.toml` gives SIGNOFF PASS on them. The `channel_offset_raw` figure of the tt run of attempt 5 was not recorded, so that cell is empty. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. Both planted faults of the drawn integrator and the clock block are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, and `rst1_ungated` fails `reset_phase1_only`.
+The offset figures are 7.7, 6.9 and 8.7 uV/V at the worst seed of tt, ss_cold and ff_hot, and the predicted raw offsets of the channel 8.5, 7.6 and 9.7 uV/V, under the 15 uV/V that the channel row needs and above the 5 uV/V target. The offset bench reads VCM at the end of settling at 1.497 to 1.505 V at tt (1.041 to 1.048 V at ss_cold, 1.797 to 1.806 V at ff_hot) over the ten seeds. The channel figures come from `signoff sim` runs of attempt 5 with a 240-minute time-out on the present netlists: tt on the netlists of commit 231925b, which are the same as those of be297fa (5497 CPU s), and ss_cold and ff_hot on be297fa beside its CI run (5773 and 5500 CPU s, `build/signoff/ch6_*`). At every corner the code is 3584 against the ideal 3577, 7 LSB or one step high, so channel_tt and channel are met. At ss_cold and ff_hot the shorted-input conversion gives Doff = 0 + 1 exactly as the ideal modulator does, and the bridge conversion D = 230 + 233 against 230 + 231. The exact D - Doff is 0.18% to 0.23% low, about twice the -0.089% (tt) and -0.115% (ff_hot) that `loop_gain` predicts for the same cells; the difference is not analysed yet. The exact raw offsets, +20.8, +14.0 and +28.3 uV (6.9, 6.7 and 7.9 uV/V), lie inside the ranges that the offset bench predicts over its ten seeds at each corner. In attempt 4, on the netlists of commit 1bbe0d3 (first drawn cut, comparators strobing from P1D), every corner gave Doff = +1 and D = 465 against 461, the code 3590 against 3577, 13 LSB or two steps high: the exact D - Doff was 0.20% to 0.25% high, the gain error of that cut that `loop_gain` predicted (+0.28% at tt, +0.25% at ss_cold, +0.29% at ff_hot), so channel_tt missed its 12 LSB by one step. The exact raw offset at tt in attempt 4, +21.23 uV, is 1.71 uV from the +19.52 uV that the offset bench predicts for the same conversion at gain 20 (see Benches). In attempt 3, on the netlists of commit 3dabac3, the bridge conversion at tt had gone wrong: D was 216 in the first half against 230, and V2 held 2.85 V after the final strobe. A whole run at ss_cold on those netlists (4411 CPU s, stopped with "timestep too small" at 5.21 ms) showed the cause: the comparators strobed as P2 closed, Cs2 loading V1 through the P2 switches pulled V1 across zero before comparator 1 had decided, so comparator 1 took +0.233 V as negative and V1 ran between +0.23 and +0.47 V, which integrator 2 integrated to its rail. STB now comes from P1D, about 80 ns ahead of P2 at every corner. After that CI run the int1_sw layout was changed (merge commit 9cea3e9): VSS shields around the OTA input lines and between each top-plate line and its Cs bottom-plate line, a CSB spur and dummy pairs (see Gain error). Attempt 5 and the CI run on commit be297fa are on those cells, and `signoff/int1.toml` gives SIGNOFF PASS on them. The `channel_offset_raw` figure of the tt run of attempt 5 was not recorded, so that cell is empty. Before the comparator fix (attempt 2, previous clock generator) the same bench gave 33 LSB at tt, with Doff = -5 and a raw offset of -51.6 uV. The three planted faults of the circuits are caught in CI: `crossed_input_unit` (`tests/faults/int1_crossed_input.patch`) fails LVS in `signoff/int1.toml`, `rst1_ungated` fails `reset_phase1_only`, and `amp_zero_short_at_pins` (`tests/faults/amp_zero_short_at_pins.patch`, the amplifier's ZERO short moved to the input pins) moves the model's zero code to -55 LSB, which `signoff sim` of the offset bench at tt on two seeds reports as a miss of `zero_code_calibrated` (caught in the clean-clone CI run of commit 49952f4).
 
 ## Design
 
