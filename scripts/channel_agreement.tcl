@@ -50,10 +50,7 @@ foreach {name ratio} $inputs {
             -ratio $ratio -gain $gain -half $half -dir $place 2>@1} output]} {
         fail "the model failed at $name: $output"
     }
-    set model [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set model $key $value }
-    }
+    set model [figures_of $output]
     foreach key {code d_first d_second doff_first doff_second d_exact doff_exact} {
         if {![dict exists $model $key]} { fail "the model printed no $key at $name" }
         if {![string is double -strict [dict get $model $key]]} { fail "bad model $key '[dict get $model $key]' at $name" }

@@ -37,10 +37,7 @@ set script [file join $here ideal_code.tcl]
 if {[catch {exec tclsh $script -ratio [dict get $options -ratio] -half $half -gain $gain} ideal]} {
     fail "ideal code failed: $ideal"
 }
-set expected [dict create]
-foreach line [split $ideal \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set expected $name $value }
-}
+set expected [figures_of $ideal]
 foreach name {code d_first d_second doff_first doff_second d_exact doff_exact} {
     if {![dict exists $expected $name]} { fail "no $name from the ideal code" }
 }

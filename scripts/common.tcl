@@ -65,3 +65,21 @@ proc fit {rows values} {
     }
     return $result
 }
+
+# Read the "name = value" lines that a script or simulation printed
+proc figures_of {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+
+# Pick the value of larger magnitude, keeping its sign
+proc worst {values} {
+    set pick [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($pick)} { set pick $value }
+    }
+    return $pick
+}

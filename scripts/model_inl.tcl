@@ -11,11 +11,7 @@ proc model {params ratio gain half folder} {
     if {[catch {exec tclsh [file join $scripts model_run.tcl] -params $params -ratio $ratio -gain $gain -half $half -dir $folder 2>@1} output]} {
         fail "model run at gain $gain, ratio $ratio failed: $output"
     }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
+    return [figures_of $output]
 }
 
 # Read the arguments

@@ -103,10 +103,7 @@ if {$stale} {
 
 # Run the wake-up, the shorted-input and the bridge conversion
 if {[catch {exec vvp -n $compiled {*}$arguments 2>@1} output]} { fail "the model run failed: $output" }
-set figures [dict create]
-foreach line [split $output \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-}
+set figures [figures_of $output]
 set names {code unclamped_code over d_first d_second doff_first doff_second d_exact doff_exact v2_peak_v reference_v}
 foreach name $names {
     if {![dict exists $figures $name]} { fail "the model printed no $name:\n$output" }

@@ -12,15 +12,6 @@ proc figure {first last gain count} {
     expr {($first + $last) / ($count * $gain) * 1e6}
 }
 
-# Pick the figure of larger magnitude, keeping its sign
-proc worst {values} {
-    set pick [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($pick)} { set pick $value }
-    }
-    return $pick
-}
-
 # Split one half's readings into its reset, per-integration and reference parts
 # The decisions of a half are taken to follow the ideal modulator's, whose
 # forced first decision leaves one reference step after each odd count of

@@ -32,15 +32,6 @@ proc read_values {path} {
     return $values
 }
 
-# Pick the value of larger magnitude, keeping its sign
-proc worst {values} {
-    set pick [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($pick)} { set pick $value }
-    }
-    return $pick
-}
-
 set usage "usage: zero_code.tcl -residues FILE -dir DIR \[-params FILE\] \[-gains G,G\] \[-half N\] \[-model SCRIPT\]"
 set options [read_options $usage [dict create -residues "" -dir "" -params "" -gains 16,20,24 -half 64 -model [file join $root scripts model_run.tcl]] $argv]
 foreach key {-residues -dir} {
@@ -97,10 +88,7 @@ foreach gain $gains {
     if {[catch {exec tclsh $model -params $path -ratio 0 -gain $gain -half $half -dir $folder 2>@1} output]} {
         fail "the model failed at gain $gain: $output"
     }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
+    set figures [figures_of $output]
     foreach name {code d_exact doff_exact d_first d_second doff_first doff_second} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             fail "the model gave no $name at gain $gain"
